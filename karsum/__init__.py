@@ -1,0 +1,3 @@
+"""Sizing of capacitive-input summing amplifiers."""
+
+__version__ = "0.1.0"
