@@ -1,0 +1,115 @@
+* carry detector static trip, bisected over reset and evaluation cycles
+
+* supply and timing
+.param vmid={vdd/2} lvl={vdd/15}
+.param zlevel=2 zprev=-6 treturn=5n tedge=0.2n
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+vrst reset 0 pulse({vdd} 0 40n {tedge} {tedge} {60n-tedge} 100n)
+
+* inputs: a previous code, returned at the deadline, then the level under test
+vx x 0 pwl(0 {vmid} 41n {vmid} {41n+tedge} {vmid+zprev*lvl/2} {100n+treturn} {vmid+zprev*lvl/2}
++ {100n+treturn+tedge} {vmid} 141n {vmid} {141n+tedge} {vmid+zlevel*lvl/2})
+vy y 0 pwl(0 {vmid} 41n {vmid} {41n+tedge} {vmid+zprev*lvl/2} {100n+treturn} {vmid+zprev*lvl/2}
++ {100n+treturn+tedge} {vmid} 141n {vmid} {141n+tedge} {vmid+zlevel*lvl/2})
+
+xdut x y reset carry_out_a carry_out_b carry_out_a_n carry_out_b_n vdd vss carry_detector
+
+* digit loads: the upper digit's carry-in unit and the summing gate's carry-out units, plus wiring
+xla carry_out_a vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 mf=1
+xlb carry_out_b vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 mf=1
+xlan carry_out_a_n vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 mf=4
+xlbn carry_out_b_n vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 mf=4
+cwa carry_out_a vss 10f
+cwb carry_out_b vss 10f
+cwan carry_out_a_n vss 10f
+cwbn carry_out_b_n vss 10f
+
+.control
+set num_threads=1
+save carry_out_a carry_out_b vdd
+
+* zero code: no carry pulse during the evaluation at Z = 0
+alterparam zprev = 6
+alterparam zlevel = 0
+reset
+tran 0.05n 200n
+let half = v(vdd)[0] / 2
+set half = "$&half"
+let level = v(vdd)[0] / 15
+set level = "$&level"
+meas tran zero_a_peak max v(carry_out_a) from=139n to=200n
+meas tran zero_b_dip min v(carry_out_b) from=139n to=200n
+let zero_pulse_a_v = zero_a_peak
+let zero_pulse_b_v = v(vdd)[0] - zero_b_dip
+echo "zero_pulse_a_v = $&zero_pulse_a_v"
+echo "zero_pulse_b_v = $&zero_pulse_b_v"
+
+* each detector: carry 0 at the lower bracket, 1 at the upper one, then bisect
+foreach sign 1 -1
+  if $sign > 0
+    set side = high
+    set net = carry_out_a
+    set lo = 1
+    set hi = 2
+    set edge = rise
+  else
+    set side = low
+    set net = carry_out_b
+    set lo = -2
+    set hi = -1
+    set edge = fall
+  end
+  alterparam zprev = {-6 * $sign}
+  set farther = $hi
+  if $sign < 0
+    set farther = $lo
+  end
+
+  * bracket ends, with the decision time at the end farther from zero
+  alterparam zlevel = $lo
+  reset
+  tran 0.05n 200n
+  meas tran carry_lo find v($net) at=199n
+  set carry_lo = "$&carry_lo"
+  alterparam zlevel = $hi
+  reset
+  tran 0.05n 200n
+  meas tran carry_hi find v($net) at=199n
+  set carry_hi = "$&carry_hi"
+  alterparam zlevel = $farther
+  reset
+  tran 0.05n 200n
+  meas tran cross when v($net)=$half $edge=1 from=141n
+  let decision = (cross - 141n) * 1e9
+  echo "{$side}_decision_ns = $&decision"
+
+  let bracketed = ($carry_lo < $half) & ($carry_hi > $half)
+  if bracketed = 0
+    echo "Error: $net reads $carry_lo V at Z = $lo and $carry_hi V at Z = $hi, so its trip lies outside the bracket"
+  else
+    set count = 0
+    while $count < 8
+      let mid = ($lo + $hi) / 2
+      set zmid = "$&mid"
+      alterparam zlevel = $zmid
+      reset
+      tran 0.05n 200n
+      meas tran carry find v($net) at=199n
+      if carry > $half
+        set hi = $zmid
+      else
+        set lo = $zmid
+      end
+      echo "$side step $count at Z = $zmid reads $net = $&carry V"
+      let next = $count + 1
+      set count = "$&next"
+    end
+    let error = (($lo + $hi) / 2 - 1.5 * $sign) * 1000 * $level
+    let resolution = ($hi - $lo) * 1000 * $level
+    echo "{$side}_error_mv = $&error"
+    echo "{$side}_resolution_mv = $&resolution"
+  end
+end
+.endc
+.end

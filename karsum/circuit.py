@@ -1,0 +1,85 @@
+"""Sized circuit descriptions shared by the schematic and layout writers."""
+
+import json
+from dataclasses import asdict, dataclass, field
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    model: str
+    d: str
+    g: str
+    s: str
+    b: str
+    w: float
+    l: float
+    nf: int = 1
+    group: str = ""
+
+    @property
+    def terminals(self):
+        return {"d": self.d, "g": self.g, "s": self.s, "b": self.b}
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    model: str
+    top: str
+    bottom: str
+    units: int
+    group: str = ""
+
+
+@dataclass(frozen=True)
+class Port:
+    name: str
+    direction: str
+
+
+@dataclass
+class Circuit:
+    cell: str
+    ports: list
+    transistors: list = field(default_factory=list)
+    capacitors: list = field(default_factory=list)
+    floating: list = field(default_factory=list)
+    unit_capacitor: dict = field(default_factory=dict)
+
+    @property
+    def port_names(self):
+        return [port.name for port in self.ports]
+
+    def nets(self):
+        names = set(self.port_names)
+        for device in self.transistors:
+            names.update(device.terminals.values())
+        for device in self.capacitors:
+            names.update((device.top, device.bottom))
+        return names
+
+    def to_json(self, generator):
+        data = {
+            "generator": generator,
+            "cell": self.cell,
+            "ports": self.port_names,
+            "directions": {port.name: port.direction for port in self.ports},
+            "floating": self.floating,
+            "unit_capacitor": self.unit_capacitor,
+            "transistors": [asdict(device) for device in self.transistors],
+            "capacitors": [asdict(device) for device in self.capacitors],
+        }
+        return json.dumps(data, indent=1) + "\n"
+
+    @classmethod
+    def from_json(cls, text):
+        data = json.loads(text)
+        return cls(
+            cell=data["cell"],
+            ports=[Port(name, data["directions"][name]) for name in data["ports"]],
+            transistors=[Transistor(**device) for device in data["transistors"]],
+            capacitors=[Capacitor(**device) for device in data["capacitors"]],
+            floating=list(data["floating"]),
+            unit_capacitor=dict(data["unit_capacitor"]),
+        )
