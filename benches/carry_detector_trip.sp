@@ -84,7 +84,7 @@ foreach sign 1 -1
   let decision = (cross - 141n) * 1e9
   echo "{$side}_decision_ns = $&decision"
 
-  let bracketed = ($carry_lo < $half) & ($carry_hi > $half)
+  let bracketed = ($carry_lo lt $half) and ($carry_hi gt $half)
   if bracketed = 0
     echo "Error: $net reads $carry_lo V at Z = $lo and $carry_hi V at Z = $hi, so its trip lies outside the bracket"
   else
@@ -96,7 +96,7 @@ foreach sign 1 -1
       reset
       tran 0.05n 200n
       meas tran carry find v($net) at=199n
-      if carry > $half
+      if carry gt $half
         set hi = $zmid
       else
         set lo = $zmid

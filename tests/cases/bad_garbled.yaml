@@ -1,0 +1,18 @@
+# Description cut off inside a flow mapping
+digit:
+  name: sd4_digit
+  radix: 4
+supply:
+  vdd: 1.8          # V
+  vref: 0.9         # V
+  temperature_k: 300
+timing:
+  period_ns: 100
+  reset_ns: 40
+  input_delay_ns: 1        # after reset falls
+  input_return_ns: 5       # after reset rises
+  sample_before_ns: 1      # before reset rises
+summing_stage:
+  level_rule: {levels: 13, margins: 2}
+  unit_capacitor: {model: cap_mim_m3_1, w_um: 2.8, l_um: 2.8}
+  weights_units: {x: 15, y: 15, carry_in_a: 1

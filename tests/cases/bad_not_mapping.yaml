@@ -1,0 +1,4 @@
+# Description that is a list
+- digit
+- supply
+- timing
