@@ -33,6 +33,7 @@ LOGIC_EDGE_NS = 0.5           # carry lines and inverted lines at ss_cold
 LINE_EDGE_NS = 0.2            # threshold-line step at ss_cold
 DELAY_LENGTH = 1.0            # clock-chain stages that separate the events
 FINGER_WIDTH = 4.0
+MAX_INVERTER_WIDTH = 50
 
 
 @dataclass
@@ -91,55 +92,52 @@ def size(description, table=None):
         ct_units, cx_units = equations.detector_units(digit, trip)
         units[side] = (ct_units, cx_units)
         sizing.add(f"Ct{side}, Cx{side}", f"{ct_units} and {cx_units} units",
-                   f"Ct/Cx = |trip| / {digit.divisions} = {abs(trip)}/{digit.divisions}, "
+                   f"Ct/Cx = abs(trip) / {digit.divisions} = {abs(trip)}/{digit.divisions}, "
                    f"smallest whole units of {unit:.2f} fF")
     array_ff = max((2 * cx + ct) * unit for ct, cx in units.values())
     cx_ff = min(cx for _, cx in units.values()) * unit
 
-    # inverter length from its gain
-    lengths = [length for length in table.lengths("inverter") if length > MIN_LENGTH]
-    ratio_guess = (array_ff + 40) / cx_ff
-    for length in lengths:
-        gain_corner, gain = table.worst("inverter", length, "gain")
-        finite_gain_mv = NEXT_GATE_OFFSET_V / gain * ratio_guess * 1000
-        if finite_gain_mv <= FINITE_GAIN_MV:
-            break
-    else:
-        raise equations.KarsumError(f"no inverter length in the device table reaches "
-                                    f"{FINITE_GAIN_MV} mV of finite-gain trip error")
-    inverter_length = length
-
     # switch width from its charge injection
-    switch_width = MIN_WIDTH
+    if "tt" not in table.corners:
+        raise equations.KarsumError("the device table has no tt corner")
+    vm = min(table.get(corner, "inverter", length, "vm")
+             for corner in table.corners for length in table.lengths("inverter"))
+    switch_width = injection_mv = None
     for width in SWITCH_WIDTHS:
-        vm = min(table.get(corner, "inverter", inverter_length, "vm") for corner in table.corners)
         charge_fc = 0.5 * width * MIN_LENGTH * COX_FF_PER_UM2 * (vdd - vm - VTH_N)
         if charge_fc / cx_ff * 1000 <= INJECTION_MV:
-            switch_width = width
-            injection_mv = charge_fc / cx_ff * 1000
+            switch_width, injection_mv = width, charge_fc / cx_ff * 1000
+    if switch_width is None:
+        raise equations.KarsumError(f"no reset switch width keeps its injection within {INJECTION_MV} mV")
     ron_corner, ron = table.worst("switch", MIN_LENGTH, "ron_kohm_at_0.7", pick=max)
     switch_ohms = ron * 1e3 / switch_width
 
-    # inverter width from the reset settling
+    # inverter width from the reset settling, length from its gain
     settle_ns = description.timing.reset_ns - description.timing.input_return_ns
     kick_mv = digit.z_max * level * 1000
     time_constant_ns = settle_ns / math.log(kick_mv / RESIDUE_MV)
-    gm_corner, gm_per_um = table.worst("inverter", inverter_length, "gm_us")
-    gate_per_um = (1 + PMOS_RATIO) * inverter_length * COX_FF_PER_UM2
-    width = MIN_WIDTH
-    while True:
-        fg_ff = array_ff + gate_per_um * width
-        tau_ns = fg_ff * 1e-15 * (switch_ohms + 1 / (gm_per_um * 1e-6 * width)) * 1e9
-        if tau_ns <= time_constant_ns:
+    for inverter_length in table.lengths("inverter"):
+        gm_corner, gm_per_um = table.worst("inverter", inverter_length, "gm_us")
+        gate_per_um = (1 + PMOS_RATIO) * inverter_length * COX_FF_PER_UM2
+        width = MIN_WIDTH
+        while True:
+            fg_ff = array_ff + gate_per_um * width
+            tau_ns = fg_ff * 1e-15 * (switch_ohms + 1 / (gm_per_um * 1e-6 * width)) * 1e9
+            if tau_ns <= time_constant_ns or width > MAX_INVERTER_WIDTH:
+                break
+            width = round(width + 0.1, 2)
+        gain_corner, gain = table.worst("inverter", inverter_length, "gain")
+        finite_gain_mv = NEXT_GATE_OFFSET_V / gain * fg_ff / cx_ff * 1000
+        if tau_ns <= time_constant_ns and finite_gain_mv <= FINITE_GAIN_MV:
             break
-        width = round(width + 0.1, 2)
-        if width > 50:
-            raise equations.KarsumError("the floating-gate inverter cannot settle within the reset phase")
+    else:
+        raise equations.KarsumError(f"no tabled inverter length settles within {time_constant_ns:.2f} ns "
+                                    f"and keeps the finite-gain trip error within {FINITE_GAIN_MV} mV")
     inverter_width = snap(width)
-    finite_gain_mv = NEXT_GATE_OFFSET_V / gain * fg_ff / cx_ff * 1000
 
     sizing.add("floating-gate inverter L", f"{inverter_length} um",
-               f"shortest tabled L with {NEXT_GATE_OFFSET_V} V / A x C_fg/Cx <= {FINITE_GAIN_MV} mV at Z; "
+               f"shortest tabled L that settles and keeps {NEXT_GATE_OFFSET_V} V / A x C_fg/Cx "
+               f"<= {FINITE_GAIN_MV} mV at Z; "
                f"A = {gain:.0f} at {gain_corner} gives {finite_gain_mv:.1f} mV")
     sizing.add("floating-gate inverter Wn, Wp", f"{inverter_width} um, {inverter_width * PMOS_RATIO:.2f} um",
                f"C_fg (R_on + 1/gm) <= ({settle_ns:g} ns from the input return to the end of reset) / "
@@ -192,7 +190,7 @@ def size(description, table=None):
         current = 2 * inverter_width * table.get(corner, "inverter", inverter_length, "i_self_ua")
         sizing.figures[f"inverter_current_ua_{corner}"] = current
     peak_corner = max(table.corners, key=lambda corner: sizing.figures[f"inverter_current_ua_{corner}"])
-    typical = sizing.figures.get("inverter_current_ua_tt", 0)
+    typical = sizing.figures["inverter_current_ua_tt"]
     peak = sizing.figures[f"inverter_current_ua_{peak_corner}"]
     sizing.add("floating-gate inverter current", f"{typical:.1f} uA at tt, {peak:.1f} uA at {peak_corner}",
                "both inverters self-biased at their switching voltage")

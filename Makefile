@@ -1,0 +1,59 @@
+# karsum build and test
+
+PYTHON ?= python3
+KARSUM = $(PYTHON) -m karsum
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DESIGN = designs/sd4_digit.yaml
+CELLS = carry_detector
+
+SIZED = $(CELLS:%=build/sized/%.json)
+SCHEMATICS = $(CELLS:%=build/xschem/%.sch)
+NETLISTS = $(CELLS:%=build/netlist/%.spice)
+LAYOUTS = $(CELLS:%=build/gds/%.gds)
+KARSUM_SOURCES = $(wildcard karsum/*.py) data/sky130_detector_devices.csv
+
+.PHONY: all sized netlist layout test pytest signoff pending data clean
+
+all: sized netlist layout
+
+sized: $(SIZED)
+netlist: $(NETLISTS)
+layout: $(LAYOUTS)
+
+# sizing, schematic, symbol and report from the description
+build/sized/%.json build/xschem/%.sch build/xschem/%.sym build/reports/%_sizing.md: $(DESIGN) $(KARSUM_SOURCES)
+	$(KARSUM) size $(DESIGN) --out build
+
+# netlist written by xschem, which needs its own folder under HOME
+build/netlist/%.spice: build/xschem/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory' -o $(dir $@) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# device cells from the kit's generators, then placement and wiring
+build/gds/%.gds: build/sized/%.json layout/devices.tcl layout/place.py
+	@mkdir -p build/layout/devices build/gds
+	KARSUM_SIZED=$< KARSUM_DEVICES=build/layout/devices \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl </dev/null
+	$(PYTHON) layout/place.py $< build/layout/devices $@
+
+pytest: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@signoff run signoff/sd4_digit.toml | tee build/signoff.log; \
+	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "make test: signoff did not pass"; exit 1; }
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: pytest signoff pending
+
+data:
+	$(PYTHON) -m karsum.characterise --out data/sky130_detector_devices.csv
+
+clean:
+	rm -rf build

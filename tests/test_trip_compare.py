@@ -1,0 +1,220 @@
+"""Carry detector trip and current against ngspice."""
+
+import json
+import os
+import re
+import shlex
+import shutil
+import subprocess
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+import pytest
+
+from karsum import carry_detector, equations
+from karsum.description import load_description
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "designs" / "sd4_digit.yaml"
+BENCH = ROOT / "benches" / "carry_detector_trip.sp"
+CELL = "carry_detector"
+PORTS = "x y reset carry_out_a carry_out_b carry_out_a_n carry_out_b_n vdd vss"
+VDD = 1.8
+TRIP_TOLERANCE_MV = 12
+CURRENT_TOLERANCE = 0.15
+
+# Bench bracket ends: (side, net, Z where the carry is 0, Z where it is 1)
+BRACKETS = [("high", "carry_out_a", 1, 2), ("low", "carry_out_b", -2, -1)]
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+MEASURE = re.compile(r"^(carry_lo|carry_hi)\s+=\s+(\S+)")
+NGSPICE_ERROR = re.compile(r"\berror\b|timestep too small|aborted", re.IGNORECASE)
+BRACKET_ERROR = re.compile(r"^Error: carry_out_\w+ reads .* outside the bracket")
+
+
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not on PATH, so the comparison can't run"
+    return path
+
+
+def kit_library():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set, so the comparison can't run"
+    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    assert library.is_file(), f"kit library not found: {library}"
+    return library
+
+
+def run(command, folder):
+    command = [str(part) for part in command]
+    print(f"running in {folder}: {shlex.join(command)}", flush=True)
+    return subprocess.run(command, cwd=folder, capture_output=True, text=True)
+
+
+def ngspice(deck, folder):
+    result = run([tool("ngspice"), "-b", deck.name], folder)
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    assert result.returncode == 0, f"ngspice exited with {result.returncode} on {deck}:\n{log[-3000:]}"
+    return log
+
+
+def ngspice_errors(log, allowed=None):
+    return [line for line in log.splitlines()
+            if NGSPICE_ERROR.search(line) and not FIGURE.match(line)
+            and not (allowed and allowed.match(line))]
+
+
+def figures_of(log):
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pytest.fail(f"unparsed figure line: {line}")
+    return figures
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("carry_detector")
+    library = kit_library()
+    xschem = tool("xschem")
+    tool("ngspice")
+
+    # Size into the test's own folder
+    result = run([sys.executable, "-m", "karsum", "size", DESIGN, "--out", folder / "build"], ROOT)
+    assert result.returncode == 0, f"karsum size failed:\n{result.stderr}"
+    sized = json.loads((folder / "build" / "sized" / f"{CELL}.json").read_text())
+    description = load_description(DESIGN)
+    sizing = carry_detector.size(description)
+
+    # Netlist the schematic with xschem as the Makefile does
+    (Path.home() / ".xschem").mkdir(exist_ok=True)
+    netlist_folder = folder / "netlist"
+    netlist_folder.mkdir()
+    rcfile = library.parents[1] / "xschem" / "xschemrc"
+    result = run([xschem, "-n", "-s", "-q", "-x", "--rcfile", rcfile, "--tcl",
+                  "set top_is_subckt 1; set lvs_netlist 1; set undo_type memory",
+                  "-o", netlist_folder, folder / "build" / "xschem" / f"{CELL}.sch"], folder)
+    netlist = netlist_folder / f"{CELL}.spice"
+    assert result.returncode == 0, f"xschem failed:\n{result.stdout}{result.stderr}"
+    assert netlist.is_file() and f".subckt {CELL} {PORTS}" in netlist.read_text(), \
+        f"xschem wrote no subcircuit {CELL} to {netlist}"
+    return {"folder": folder, "library": library, "netlist": netlist, "sized": sized,
+            "description": description, "sizing": sizing}
+
+
+def header(built, title):
+    return (f"* {title}\n.lib {built['library']} tt\n.include {built['netlist']}\n"
+            f".param vdd={VDD}\n.temp 27\n")
+
+
+def capacitor_units(sized, name):
+    units = [capacitor["units"] for capacitor in sized["capacitors"] if capacitor["name"] == name]
+    assert len(units) == 1, f"the sized circuit has {len(units)} capacitors named {name}"
+    return units[0]
+
+
+# Static trip at tt
+
+def test_trip_levels_match_the_bench(built):
+    description = built["description"]
+    digit = description.signed_digit
+    assert digit.divisions == 15, "the trip bench is written for levels of VDD/15"
+    level_mv = VDD / digit.divisions * 1000
+
+    # Compute the trips from the sized capacitors
+    computed = {}
+    for side, sense in (("A", "high"), ("B", "low")):
+        ct, cx = capacitor_units(built["sized"], f"CT{side}"), capacitor_units(built["sized"], f"CX{side}")
+        assert capacitor_units(built["sized"], f"CY{side}") == cx
+        computed[sense] = equations.trip_level(Fraction(ct), Fraction(cx), digit, sense)
+        print(f"{sense} detector: Ct = {ct}, Cx = {cx} units, computed trip at Z = {float(computed[sense]):+.4f}")
+        described = getattr(description.comparator.trip_levels, sense)
+        assert computed[sense] == Fraction(described), \
+            f"{sense} trip from the sized capacitors is {float(computed[sense]):+g}, the description asks {described:+g}"
+
+    # Run the trip bench on the schematic netlist
+    folder = built["folder"] / "trip"
+    folder.mkdir()
+    deck = folder / "trip.sp"
+    bench = BENCH.read_text().split("\n", 1)[1]
+    deck.write_text(header(built, "carry detector trip at tt") + bench)
+    log = ngspice(deck, folder)
+    errors = ngspice_errors(log, allowed=BRACKET_ERROR)
+    readings = [float(match.group(2)) for match in map(MEASURE.match, log.splitlines()) if match]
+    assert len(readings) == 4, f"expected 4 bracket readings in the trip log, found {len(readings)}; " \
+        "ngspice reported:\n" + "\n".join(errors)
+
+    # Check the carry sense at the bracket ends before any error that a wrong sense causes
+    problems = []
+    for (side, net, zero_at, one_at), low, high in zip(BRACKETS, readings[0::2], readings[1::2]):
+        print(f"{side} detector: {net} reads {low:.3f} V at Z = {zero_at:+d} and {high:.3f} V at Z = {one_at:+d}")
+        readout = f"{low:.3f} V at Z = {zero_at:+d}, {high:.3f} V at Z = {one_at:+d}"
+        if low > VDD / 2 and high < VDD / 2:
+            problems.append(f"carry sense of {net} is inverted ({readout})")
+        elif not low < VDD / 2 < high:
+            problems.append(f"{net} does not trip between Z = {zero_at:+d} and {one_at:+d} ({readout})")
+    bench_errors = [line for line in log.splitlines() if BRACKET_ERROR.match(line)]
+    assert not problems and not bench_errors, \
+        "carry detector fails at the bracket ends: " + "; ".join(problems + bench_errors)
+    assert not errors, "ngspice reported errors:\n" + "\n".join(errors)
+
+    # Compare the bisected trips with the computed ones
+    figures = figures_of(log)
+    for side, sign in (("high", 1), ("low", -1)):
+        name = f"{side}_error_mv"
+        assert name in figures, f"the trip bench printed no {name}"
+        simulated = Fraction(3, 2) * sign + Fraction(repr(figures[name])) / Fraction(repr(level_mv))
+        difference_mv = float(simulated - computed[side]) * level_mv
+        print(f"{side} detector: simulated trip at Z = {float(simulated):+.4f}, "
+              f"{difference_mv:+.2f} mV from the computed trip (resolution {figures.get(f'{side}_resolution_mv')} mV)")
+        assert abs(difference_mv) <= TRIP_TOLERANCE_MV, \
+            f"{side} trip is {difference_mv:+.2f} mV from the computed level, over {TRIP_TOLERANCE_MV} mV"
+
+
+# Supply current in reset at tt
+
+def test_inverter_current_matches_an_operating_point(built):
+    predicted = built["sizing"].figures["inverter_current_ua_tt"]
+    folder = built["folder"] / "current"
+    folder.mkdir()
+    deck = folder / "current.sp"
+    deck.write_text(header(built, "carry detector supply current in reset at tt") + f"""
+vsup vdd 0 {{vdd}}
+vgnd vss 0 0
+vrst reset 0 {{vdd}}
+vx x 0 {{vdd/2}}
+vy y 0 {{vdd/2}}
+xdut {PORTS} {CELL}
+.control
+set num_threads=1
+op
+let supply_ua = -i(vsup) * 1e6
+let self_bias_a_mv = (v(xdut.fg_a) - v(xdut.sense_a)) * 1000
+let self_bias_b_mv = (v(xdut.fg_b) - v(xdut.sense_b)) * 1000
+echo "supply_ua = $&supply_ua"
+echo "self_bias_a_mv = $&self_bias_a_mv"
+echo "self_bias_b_mv = $&self_bias_b_mv"
+.endc
+.end
+""")
+    log = ngspice(deck, folder)
+    errors = ngspice_errors(log)
+    assert not errors, "ngspice reported errors:\n" + "\n".join(errors)
+    figures = figures_of(log)
+    for name in ("supply_ua", "self_bias_a_mv", "self_bias_b_mv"):
+        assert name in figures, f"the operating point printed no {name}"
+
+    # Both inverters must be shorted gate to output
+    assert abs(figures["self_bias_a_mv"]) < 1 and abs(figures["self_bias_b_mv"]) < 1, \
+        "the floating-gate inverters are not self-biased in reset"
+    ratio = figures["supply_ua"] / predicted
+    print(f"supply current in reset {figures['supply_ua']:.2f} uA, sizing predicts {predicted:.2f} uA "
+          f"for the two inverters, ratio {ratio:.3f}")
+    assert abs(ratio - 1) <= CURRENT_TOLERANCE, \
+        f"supply current {figures['supply_ua']:.2f} uA is {100 * (ratio - 1):+.1f}% from the sizing's {predicted:.2f} uA"

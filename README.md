@@ -1,0 +1,43 @@
+# karsum
+
+karsum sizes capacitive-input summing amplifiers by equation and proves each sizing on a block that is drawn, extracted and signed off on SKY130 at 1.8 V. The first block is one digit of a radix-4 signed-digit full adder, built on a floating-gate summing op-amp with clocked offset cancellation ("Multiple-Input Neuron MOS Operational Amplifier for Voltage-Mode Multivalued Full Adders", sections II and III).
+
+You describe a digit in YAML (designs/sd4_digit.yaml). karsum checks the description, sizes each cell, and writes an xschem schematic and symbol, a sizing report that gives every size with the rule behind it, and a sized circuit description. xschem writes the netlist, and the layout generator draws the same circuit with the kit's device generators and KLayout. The carry detector is the first cell that goes the whole way.
+
+## Set-up
+
+On a fresh machine of this kind, two commands do everything:
+
+    make          # sizing, schematics, netlists and layouts, into build/
+    make test     # pytest, then signoff run signoff/sd4_digit.toml, then the open items
+
+`make test` builds first, so it also works alone. CI calls it from .ci/run, which installs the Python packages and any missing Debian package and stops with a message if a tool below is missing.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off: DRC, LVS, extraction and the benches over corners and mismatch. Only a last line of `SIGNOFF PASS` is signed off. |
+| ngspice | the benches and the device tables |
+| xschem | netlists from the generated schematics |
+| Magic | the kit's device generators, and extraction inside signoff |
+| netgen | LVS inside signoff |
+| KLayout | placement and wiring (klayout.db), and the kit's DRC deck inside signoff |
+
+The sky130A kit is read from `$PDK_ROOT`. Nothing of the kit is copied into the repository.
+
+Python packages: PyYAML, numpy and klayout, with pytest for the tests. All of them are served from PyPI, so no package named in the specification needs a stand-in.
+
+## Commands
+
+| Command | Result |
+|---|---|
+| `python3 -m karsum size designs/sd4_digit.yaml --out build` | sized description, schematic, symbol and sizing report |
+| `make data` | renews data/sky130_detector_devices.csv from ngspice runs on the kit's models |
+| `signoff sim signoff/sd4_digit.toml cd_trip --schematic --corner ss_cold` | the trip bench on the schematic while designing |
+
+A description with a missing key, a wrong type or an unphysical value stops karsum with an error that names the key and the reason, and nothing is written.
+
+## Open items
+
+signoff/pending lists every row, cell, view and fault that is not built or not met yet, with its reason. `make test` prints it after the sign-off run.
