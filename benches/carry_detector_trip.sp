@@ -2,10 +2,11 @@
 
 * supply and timing
 .param vmid={vdd/2} lvl={vdd/15}
-.param zlevel=2 zprev=-6 treturn=5n tedge=0.2n
+.param zlevel=2 zprev=-6 treturn=5n tedge=0.2n settle=0
 vsup vdd 0 {vdd}
 vgnd vss 0 0
-vrst reset 0 pulse({vdd} 0 40n {tedge} {tedge} {60n-tedge} 100n)
+vrst reset 0 pwl(0 {vdd} 40n {vdd} {40n+tedge} 0 100n 0 {100n+tedge} {vdd} 140n {vdd} {140n+tedge} 0)
+vsettle settle_probe 0 {settle}
 
 * inputs: a previous code, returned at the deadline, then the level under test
 vx x 0 pwl(0 {vmid} 41n {vmid} {41n+tedge} {vmid+zprev*lvl/2} {100n+treturn} {vmid+zprev*lvl/2}
@@ -27,7 +28,7 @@ cwbn carry_out_b_n vss 10f
 
 .control
 set num_threads=1
-save carry_out_a carry_out_b vdd
+save carry_out_a carry_out_b vdd settle_probe
 
 * zero code: no carry pulse during the evaluation at Z = 0
 alterparam zprev = 6
@@ -38,6 +39,8 @@ let half = v(vdd)[0] / 2
 set half = "$&half"
 let level = v(vdd)[0] / 15
 set level = "$&level"
+let settle = v(settle_probe)[0]
+set settle = "$&settle"
 meas tran zero_a_peak max v(carry_out_a) from=139n to=200n
 meas tran zero_b_dip min v(carry_out_b) from=139n to=200n
 let zero_pulse_a_v = zero_a_peak
@@ -47,36 +50,24 @@ echo "zero_pulse_b_v = $&zero_pulse_b_v"
 
 * each detector: carry 0 at the lower bracket, 1 at the upper one, then bisect
 foreach sign 1 -1
-  if $sign > 0
+  if $sign gt 0
     set side = high
     set net = carry_out_a
     set lo = 1
     set hi = 2
     set edge = rise
+    set farther = 2
   else
     set side = low
     set net = carry_out_b
     set lo = -2
     set hi = -1
     set edge = fall
+    set farther = -2
   end
   alterparam zprev = {-6 * $sign}
-  set farther = $hi
-  if $sign < 0
-    set farther = $lo
-  end
 
-  * bracket ends, with the decision time at the end farther from zero
-  alterparam zlevel = $lo
-  reset
-  tran 0.05n 200n
-  meas tran carry_lo find v($net) at=199n
-  set carry_lo = "$&carry_lo"
-  alterparam zlevel = $hi
-  reset
-  tran 0.05n 200n
-  meas tran carry_hi find v($net) at=199n
-  set carry_hi = "$&carry_hi"
+  * decision time at the bracket end farther from zero
   alterparam zlevel = $farther
   reset
   tran 0.05n 200n
@@ -84,31 +75,74 @@ foreach sign 1 -1
   let decision = (cross - 141n) * 1e9
   echo "{$side}_decision_ns = $&decision"
 
-  let bracketed = ($carry_lo lt $half) and ($carry_hi gt $half)
-  if bracketed = 0
-    echo "Error: $net reads $carry_lo V at Z = $lo and $carry_hi V at Z = $hi, so its trip lies outside the bracket"
-  else
-    set count = 0
-    while $count < 8
-      let mid = ($lo + $hi) / 2
-      set zmid = "$&mid"
-      alterparam zlevel = $zmid
-      reset
-      tran 0.05n 200n
-      meas tran carry find v($net) at=199n
-      if carry gt $half
-        set hi = $zmid
-      else
-        set lo = $zmid
-      end
-      echo "$side step $count at Z = $zmid reads $net = $&carry V"
-      let next = $count + 1
-      set count = "$&next"
+  * a 60 ns evaluation for the trip, then a 600 ns one for the settling check
+  set stages = 1
+  if $settle gt 0.5
+    set stages = 2
+  end
+  set stage = 1
+  while $stage le $stages
+    if $stage eq 1
+      set stop = 200n
+      set steps = 8
+    else
+      let lower = $trip - 4 / ($level * 1000)
+      let upper = $trip + 4 / ($level * 1000)
+      set lo = "$&lower"
+      set hi = "$&upper"
+      set stop = 740n
+      set steps = 4
     end
-    let error = (($lo + $hi) / 2 - 1.5 * $sign) * 1000 * $level
-    let resolution = ($hi - $lo) * 1000 * $level
-    echo "{$side}_error_mv = $&error"
-    echo "{$side}_resolution_mv = $&resolution"
+    let read = $stop - 1n
+    set read = "$&read"
+
+    * bracket ends
+    alterparam zlevel = $lo
+    reset
+    tran 0.05n $stop
+    meas tran carry_lo find v($net) at=$read
+    set carry_lo = "$&carry_lo"
+    alterparam zlevel = $hi
+    reset
+    tran 0.05n $stop
+    meas tran carry_hi find v($net) at=$read
+    set carry_hi = "$&carry_hi"
+    let bracketed = ($carry_lo lt $half) and ($carry_hi gt $half)
+    if bracketed eq 0
+      echo "Error: $net reads $carry_lo V at Z = $lo and $carry_hi V at Z = $hi, so its trip lies outside the bracket"
+      set stage = 3
+    else
+      set count = 0
+      while $count lt $steps
+        let mid = ($lo + $hi) / 2
+        set zmid = "$&mid"
+        alterparam zlevel = $zmid
+        reset
+        tran 0.05n $stop
+        meas tran carry find v($net) at=$read
+        if carry gt $half
+          set hi = $zmid
+        else
+          set lo = $zmid
+        end
+        echo "$side stage $stage step $count at Z = $zmid reads $net = $&carry V"
+        let next = $count + 1
+        set count = "$&next"
+      end
+      let trip = ($lo + $hi) / 2
+      if $stage eq 1
+        set trip = "$&trip"
+        let error = ($trip - 1.5 * $sign) * 1000 * $level
+        let resolution = ($hi - $lo) * 1000 * $level
+        echo "{$side}_error_mv = $&error"
+        echo "{$side}_resolution_mv = $&resolution"
+      else
+        let shift = (trip - $trip) * 1000 * $level
+        echo "{$side}_settle_mv = $&shift"
+      end
+      let next = $stage + 1
+      set stage = "$&next"
+    end
   end
 end
 .endc

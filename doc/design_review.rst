@@ -34,7 +34,7 @@ First review
      - A trip read from one ramp at ss_cold lagged outward by about 90 mV of Z.
      - high
      - The trip is static. Each evaluation holds one level, the carry is read at its end, and the level is bisected over reset and evaluation cycles within one ngspice run. The decision time is reported apart.
-     - the cd_trip bench with rows cd_trip_high, cd_trip_low and their 3-sigma rows, and cd_bisection_high and cd_bisection_low (last bracket within 1 mV at every corner, ss_cold included)
+     - the cd_trip bench with rows cd_trip_high, cd_trip_low and their 3-sigma rows, cd_bisection_high and cd_bisection_low (last bracket within 1 mV at every corner), and cd_settle_high and cd_settle_low at ss_cold (the trip bisected with 600 ns evaluations lies within 1 mV of the one bisected with 60 ns evaluations)
    * - R5
      - A radix-2 digit can't be carry-free. (1, 0, +1) gives S = +2.
      - medium
