@@ -13,7 +13,7 @@ NETLISTS = $(CELLS:%=build/netlist/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 KARSUM_SOURCES = $(wildcard karsum/*.py) data/sky130_detector_devices.csv
 
-.PHONY: all sized netlist layout test pytest signoff pending data clean
+.PHONY: all sized netlist layout views test pytest signoff pending data clean
 
 all: sized netlist layout
 
@@ -38,6 +38,11 @@ build/gds/%.gds: build/sized/%.json layout/devices.tcl layout/place.py
 	KARSUM_SIZED=$< KARSUM_DEVICES=build/layout/devices \
 		magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl </dev/null
 	$(PYTHON) layout/place.py $< build/layout/devices $@
+
+# committed views, compared with fresh ones by signoff's rebuilt check
+views: sized
+	cp $(CELLS:%=build/xschem/%.sym) views/
+	cp $(CELLS:%=build/reports/%_sizing.md) doc/reports/
 
 pytest: all
 	$(PYTHON) -m pytest -q tests
