@@ -14,6 +14,7 @@ LAYOUTS = $(CELLS:%=build/gds/%.gds)
 KARSUM_SOURCES = $(wildcard karsum/*.py) data/sky130_detector_devices.csv
 
 .PHONY: all sized netlist layout views test pytest signoff pending data clean
+.SECONDARY:
 
 all: sized netlist layout
 
@@ -47,15 +48,17 @@ views: sized
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
+# the verdict is judged after the open items are printed
 signoff: all
 	@signoff run signoff/sd4_digit.toml | tee build/signoff.log; \
+	echo; echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending; \
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "make test: signoff did not pass"; exit 1; }
 
 pending:
 	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@grep -v '^#' signoff/pending
 
-test: pytest signoff pending
+test: pytest signoff
 
 data:
 	$(PYTHON) -m karsum.characterise --out data/sky130_detector_devices.csv

@@ -28,7 +28,7 @@ cwbn carry_out_b_n vss 10f
 
 .control
 set num_threads=1
-save carry_out_a carry_out_b vdd settle_probe
+save carry_out_a carry_out_b vdd settle_probe xdut.phi xdut.phi_n xdut.th_a xdut.th_b xdut.hold xdut.hold_n
 
 * zero code: no carry pulse during the evaluation at Z = 0
 alterparam zprev = 6
@@ -47,6 +47,22 @@ let zero_pulse_a_v = zero_a_peak
 let zero_pulse_b_v = v(vdd)[0] - zero_b_dip
 echo "zero_pulse_a_v = $&zero_pulse_a_v"
 echo "zero_pulse_b_v = $&zero_pulse_b_v"
+
+* event order after reset falls: switch off, then threshold step, then release
+let low = 0.2 * v(vdd)[0]
+let high = 0.8 * v(vdd)[0]
+meas tran phi_off when v(xdut.phi)=$&low fall=1 td=139n
+meas tran phi_n_off when v(xdut.phi_n)=$&high rise=1 td=139n
+meas tran th_a_start when v(xdut.th_a)=$&high fall=1 td=139n
+meas tran th_b_start when v(xdut.th_b)=$&low rise=1 td=139n
+meas tran th_a_mid when v(xdut.th_a)=$half fall=1 td=139n
+meas tran th_b_mid when v(xdut.th_b)=$half rise=1 td=139n
+meas tran hold_mid when v(xdut.hold)=$half fall=1 td=139n
+meas tran hold_n_mid when v(xdut.hold_n)=$half rise=1 td=139n
+let step_after_switch_ns = (min(th_a_start, th_b_start) - max(phi_off, phi_n_off)) * 1e9
+let release_after_step_ns = (min(hold_mid, hold_n_mid) - max(th_a_mid, th_b_mid)) * 1e9
+echo "step_after_switch_ns = $&step_after_switch_ns"
+echo "release_after_step_ns = $&release_after_step_ns"
 
 * each detector: carry 0 at the lower bracket, 1 at the upper one, then bisect
 foreach sign 1 -1

@@ -31,7 +31,13 @@ RESIDUE_MV = 2                # reset residue allowed at Z
 SWITCH_WIDTHS = [0.42, 0.84, 1.0, 1.5, 2.0]
 LOGIC_EDGE_NS = 0.5           # carry lines and inverted lines at ss_cold
 LINE_EDGE_NS = 0.2            # threshold-line step at ss_cold
-DELAY_LENGTH = 1.0            # clock-chain stages that separate the events
+# Short delay stages land the threshold step within about a nanosecond of the switch opening,
+# near the input edge. With long ones the step came a few ns after the inputs, the sense node
+# swung to a rail and back, and at ss_cold it was still moving at the end of evaluation.
+DELAY_LENGTH = 0.15
+# The release stages are long so that the sense node has swung clear of the forcing gates'
+# threshold before they listen; a release right after the step gave a 0.16 V carry pulse at ff_cold.
+RELEASE_LENGTH = 1.0
 FINGER_WIDTH = 4.0
 MAX_INVERTER_WIDTH = 50
 
@@ -179,11 +185,13 @@ def size(description, table=None):
     line_p = snap(max(line_n * PMOS_RATIO, drive_width(line_driver_load, vdd, LINE_EDGE_NS, drive_p)))
     sizing.add("threshold-line drivers Wn, Wp", f"{line_n} um, {line_p} um",
                f"step {line_driver_load:.0f} fF (Ct and wiring) within {LINE_EDGE_NS} ns")
-    sizing.add("clock chain", f"switch drivers {MIN_WIDTH}/{MIN_WIDTH * PMOS_RATIO:.2f} um at L {MIN_LENGTH} um, "
-               f"delay stages {MIN_WIDTH}/{MIN_WIDTH * PMOS_RATIO:.2f} um at L {DELAY_LENGTH} um",
-               "reset, then two stages to the switch gates, two delay stages to the threshold lines, "
-               "two more to the forcing gates, so the threshold step follows the switch and the "
-               "release follows the step at every corner")
+    sizing.add("clock chain", f"{MIN_WIDTH}/{MIN_WIDTH * PMOS_RATIO:.2f} um, L {DELAY_LENGTH} um to the "
+               f"threshold lines and {RELEASE_LENGTH} um in the two release stages",
+               "each event is taken from the one before it: two stages from reset to the switch gates, "
+               "two more to the threshold lines, two more from the low line to the forcing gates, so "
+               "the step follows the switch and the release follows the step at every corner. The step "
+               "lands near the input edge, and the long release stages give the sense node time to "
+               "leave the forcing gates' threshold")
 
     # supply current of the inverters
     for corner in table.corners:
@@ -211,8 +219,8 @@ def size(description, table=None):
     chain.append(mos("MPTHA", "pfet_01v8", "th_a", "delay_1", "vdd", line_p, MIN_LENGTH, "clock"))
     chain.append(mos("MNTHB", "nfet_01v8", "th_b", "delay_2", "vss", line_n, MIN_LENGTH, "clock"))
     chain.append(mos("MPTHB", "pfet_01v8", "th_b", "delay_2", "vdd", line_p, MIN_LENGTH, "clock"))
-    chain += inverter("HOLD", "th_b", "hold", MIN_WIDTH, DELAY_LENGTH, "clock")
-    chain += inverter("HOLDN", "hold", "hold_n", MIN_WIDTH, DELAY_LENGTH, "clock")
+    chain += inverter("HOLD", "th_b", "hold", MIN_WIDTH, RELEASE_LENGTH, "clock")
+    chain += inverter("HOLDN", "hold", "hold_n", MIN_WIDTH, RELEASE_LENGTH, "clock")
     circuit.transistors += chain
 
     for side, _, _ in detectors:

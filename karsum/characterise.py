@@ -74,8 +74,11 @@ def small_signal_deck(process, temp, thresholds):
         lines.append(f"vsa{index} sa{index} 0 {voltage}\nvsb{index} sb{index} 0 {voltage + 0.01}\n")
         lines.append(f"xsn{index} sa{index} phi sb{index} 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1\n")
         lines.append(f"xsp{index} sa{index} phin sb{index} vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1\n")
-    lines.append(f"vdn dn 0 {VDD / 2}\nxdn dn vdd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1\n")
-    lines.append(f"vdp dp 0 {VDD / 2}\nxdp dp 0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1\n")
+    for index, length in enumerate(INVERTER_LENGTHS):
+        lines.append(f"vdn{index} dn{index} 0 {VDD / 2}\n"
+                     f"xdn{index} dn{index} vdd 0 0 sky130_fd_pr__nfet_01v8 w=1 l={length} nf=1\n")
+        lines.append(f"vdp{index} dp{index} 0 {VDD / 2}\n"
+                     f"xdp{index} dp{index} 0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l={length} nf=1\n")
     lines.append(".control\nset num_threads=1\nop\n")
     for index, _ in enumerate(INVERTER_LENGTHS):
         for name, _, _ in PERTURBATIONS:
@@ -83,7 +86,9 @@ def small_signal_deck(process, temp, thresholds):
             lines.append(f'echo "current {tag} out $&i(vout{tag}) sup $&i(vsup{tag})"\n')
     for index, _ in enumerate(SWITCH_VOLTAGES):
         lines.append(f'echo "switch {index} $&i(vsb{index})"\n')
-    lines.append('echo "drive n $&i(vdn)"\necho "drive p $&i(vdp)"\n.endc\n.end\n')
+    for index, _ in enumerate(INVERTER_LENGTHS):
+        lines.append(f'echo "drive {index} n $&i(vdn{index})"\necho "drive {index} p $&i(vdp{index})"\n')
+    lines.append(".endc\n.end\n")
     return "".join(lines)
 
 
@@ -119,7 +124,8 @@ def run_corner(corner):
                       len(INVERTER_LENGTHS) * len(PERTURBATIONS), "inverter current")}
     switches = [float(value) for _, value in
                 parse(r"^switch (\d+) (\S+)$", text, len(SWITCH_VOLTAGES), "switch current")]
-    drives = dict(parse(r"^drive (\w) (\S+)$", text, 2, "drive current"))
+    drives = {(int(index), kind): float(value) for index, kind, value in
+              parse(r"^drive (\d+) (\w) (\S+)$", text, 2 * len(INVERTER_LENGTHS), "drive current")}
 
     rows = []
     for index, length in enumerate(INVERTER_LENGTHS):
@@ -135,8 +141,9 @@ def run_corner(corner):
                  (name, "inverter", length, "gain", gm / gds)]
     for voltage, current in zip(SWITCH_VOLTAGES, switches):
         rows.append((name, "switch", 0.15, f"ron_kohm_at_{voltage}", 0.01 / abs(current) / 1e3))
-    rows.append((name, "drive", 0.15, "nfet_ua", abs(float(drives["n"])) * 1e6))
-    rows.append((name, "drive", 0.15, "pfet_ua", abs(float(drives["p"])) * 1e6))
+    for index, length in enumerate(INVERTER_LENGTHS):
+        rows.append((name, "drive", length, "nfet_ua", abs(drives[(index, "n")]) * 1e6))
+        rows.append((name, "drive", length, "pfet_ua", abs(drives[(index, "p")]) * 1e6))
     return rows
 
 
