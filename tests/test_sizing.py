@@ -186,7 +186,7 @@ def test_report_has_a_row_for_every_sized_part(description):
     nor_n, nor_p = numbers(rows["NOR (high) Wn, Wp"])
     nand_n, nand_p = numbers(rows["NAND (low) Wn, Wp"])
     line_n, line_p = numbers(rows["threshold-line drivers Wn, Wp"])
-    clock_n, clock_p, clock_l, delay_n, delay_p, delay_l = numbers(rows["clock chain"])
+    clock_n, clock_p, clock_l, release_l = numbers(rows["clock chain"])
     claims = [
         (r"MNFG[AB]", fg_n, fg_l), (r"MPFG[AB]", fg_p, fg_l),
         (r"MNSW[AB]", switch_n, switch_l), (r"MPSW[AB]", switch_p, switch_l),
@@ -194,8 +194,8 @@ def test_report_has_a_row_for_every_sized_part(description):
         (r"MNNORA[12]", nor_n, None), (r"MPNORA[12]", nor_p, None),
         (r"MNNANDB[12]", nand_n, None), (r"MPNANDB[12]", nand_p, None),
         (r"MNTH[AB]", line_n, None), (r"MPTH[AB]", line_p, None),
-        (r"MNPHIN?", clock_n, clock_l), (r"MPPHIN?", clock_p, clock_l),
-        (r"MN(DLY[12]|HOLDN?)", delay_n, delay_l), (r"MP(DLY[12]|HOLDN?)", delay_p, delay_l),
+        (r"MN(PHIN?|DLY[12])", clock_n, clock_l), (r"MP(PHIN?|DLY[12])", clock_p, clock_l),
+        (r"MNHOLDN?", clock_n, release_l), (r"MPHOLDN?", clock_p, release_l),
     ]
     for transistor in sizing.circuit.transistors:
         matches = [claim for claim in claims if re.fullmatch(claim[0], transistor.name)]
