@@ -280,10 +280,14 @@ def gamma(sum_inputs, c0_plus):
     return sum_inputs / (c0_plus + sum_inputs)
 
 
-def closed_loop_gain(gamma_value, ce, cf, c0_minus):
-    """dVout over the step of the weighted inputs."""
+def _check_gamma(gamma_value):
     _require(_is_number(gamma_value) and 0 < gamma_value <= 1,
              f"gamma must be above 0 and at most 1, got {gamma_value!r}")
+
+
+def closed_loop_gain(gamma_value, ce, cf, c0_minus):
+    """dVout over the step of the weighted inputs."""
+    _check_gamma(gamma_value)
     _not_negative(ce, "Ce")
     _positive(cf, "Cf")
     _not_negative(c0_minus, "C0-")
@@ -291,8 +295,7 @@ def closed_loop_gain(gamma_value, ce, cf, c0_minus):
 
 
 def solve_ce(cf, gamma_value, c0_minus, ratio):
-    _require(_is_number(gamma_value) and 0 < gamma_value <= 1,
-             f"gamma must be above 0 and at most 1, got {gamma_value!r}")
+    _check_gamma(gamma_value)
     _positive(cf, "Cf")
     _not_negative(c0_minus, "C0-")
     _positive(ratio, "the gain ratio")

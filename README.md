@@ -23,6 +23,7 @@ On a fresh machine of this kind, two commands do everything:
 | Magic | the kit's device generators, and extraction inside signoff |
 | netgen | LVS inside signoff |
 | KLayout | placement and wiring (klayout.db), and the kit's DRC deck inside signoff |
+| tcllib | the JSON reader of the Magic layout script (Debian package tcllib) |
 
 The sky130A kit is read from `$PDK_ROOT`. Nothing of the kit is copied into the repository.
 
