@@ -207,7 +207,8 @@ def size(description, table=None):
                             f"{description.comparator.current_ua:g} uA comparator allocation, because the "
                             "reset settling sets their width. The excess comes out of the digit's margin.")
     sizing.figures.update({"inverter_length_um": inverter_length, "inverter_width_um": inverter_width,
-                           "switch_width_um": switch_width, "fg_ff": fg_ff, "tau_ns": tau_ns})
+                           "switch_width_um": switch_width, "fg_ff": fg_ff, "tau_ns": tau_ns,
+                           "tau_corner": gm_corner})
 
     # netlist
     chain = []

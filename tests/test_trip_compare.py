@@ -13,6 +13,7 @@ from pathlib import Path
 import pytest
 
 from karsum import carry_detector, equations
+from karsum.characterise import CORNERS
 from karsum.description import load_description
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,6 +24,9 @@ PORTS = "x y reset carry_out_a carry_out_b carry_out_a_n carry_out_b_n vdd vss"
 VDD = 1.8
 TRIP_TOLERANCE_MV = 12
 CURRENT_TOLERANCE = 0.15
+# The estimate takes gm and the switch resistance at their own worst corners, so it lies above
+# the simulation at one corner, though by far less than a factor of 2.
+TAU_RATIO_RANGE = (0.6, 1.05)
 
 # Bench bracket ends: (side, net, Z where the carry is 0, Z where it is 1)
 BRACKETS = [("high", "carry_out_a", 1, 2), ("low", "carry_out_b", -2, -1)]
@@ -108,9 +112,10 @@ def built(tmp_path_factory):
             "description": description, "sizing": sizing}
 
 
-def header(built, title):
-    return (f"* {title}\n.lib {built['library']} tt\n.include {built['netlist']}\n"
-            f".param vdd={VDD}\n.temp 27\n")
+def header(built, title, corner="tt"):
+    process, temperature = {name: (process, temperature) for name, process, temperature in CORNERS}[corner]
+    return (f"* {title}\n.lib {built['library']} {process}\n.include {built['netlist']}\n"
+            f".param vdd={VDD}\n.temp {temperature}\n")
 
 
 def capacitor_units(sized, name):
@@ -218,3 +223,66 @@ echo "self_bias_b_mv = $&self_bias_b_mv"
           f"for the two inverters, ratio {ratio:.3f}")
     assert abs(ratio - 1) <= CURRENT_TOLERANCE, \
         f"supply current {figures['supply_ua']:.2f} uA is {100 * (ratio - 1):+.1f}% from the sizing's {predicted:.2f} uA"
+
+
+# Reset settling of the floating gates
+
+def tau_ratio_problem(simulated_ns, estimated_ns):
+    ratio = simulated_ns / estimated_ns
+    low, high = TAU_RATIO_RANGE
+    if not low <= ratio <= high:
+        return (f"simulated reset time constant {simulated_ns:.2f} ns is {ratio:.2f} of the sizing's "
+                f"{estimated_ns:.2f} ns, outside {low} to {high}")
+    return None
+
+
+@pytest.mark.parametrize("simulated, problem", [(5.87 * 0.59, True), (5.87 * 0.61, False),
+                                                 (5.87 * 1.04, False), (5.87 * 1.06, True),
+                                                 (5.87 * 2, True), (5.87 / 2, True)])
+def test_tau_ratio_limits(simulated, problem):
+    assert (tau_ratio_problem(simulated, 5.87) is not None) == problem
+
+
+def test_reset_time_constant_matches_a_transient(built):
+    sizing = built["sizing"]
+    estimated = sizing.figures["tau_ns"]
+    corner = sizing.figures["tau_corner"]
+    folder = built["folder"] / "settling"
+    folder.mkdir()
+    deck = folder / "settling.sp"
+    high = VDD / 2 + 3 * VDD / built["description"].signed_digit.divisions
+    deck.write_text(header(built, f"carry detector reset settling at {corner}", corner) + f"""
+vsup vdd 0 {{vdd}}
+vgnd vss 0 0
+vrst reset 0 {{vdd}}
+vx x 0 pwl(0 {high:.4f} 5n {high:.4f} 5.2n {{vdd/2}})
+vy y 0 pwl(0 {high:.4f} 5n {high:.4f} 5.2n {{vdd/2}})
+xdut {PORTS} {CELL}
+.ic v(xdut.fg_a)={{vdd/2}} v(xdut.fg_b)={{vdd/2}}
+.control
+set num_threads=1
+tran 0.02n 120n
+foreach side a b
+  let final = v(xdut.fg_$side)[length(v(xdut.fg_$side)) - 1]
+  let residue = final - v(xdut.fg_$side)
+  meas tran start when residue=0.02 fall=1 td=6n
+  meas tran stop when residue=0.005 fall=1 td=6n
+  let tau = (stop - start) / ln(4) * 1e9
+  echo "tau_{{$side}}_ns = $&tau"
+end
+.endc
+.end
+""")
+    log = ngspice(deck, folder)
+    errors = ngspice_errors(log)
+    assert not errors, "ngspice reported errors:\n" + "\n".join(errors)
+    figures = figures_of(log)
+    problems = []
+    for side in ("a", "b"):
+        name = f"tau_{side}_ns"
+        assert name in figures, f"the settling deck printed no {name}"
+        print(f"floating gate {side} at {corner}: time constant {figures[name]:.2f} ns, sizing {estimated:.2f} ns")
+        problem = tau_ratio_problem(figures[name], estimated)
+        if problem:
+            problems.append(f"fg_{side}: {problem}")
+    assert not problems, "; ".join(problems)

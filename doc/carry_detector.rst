@@ -1,0 +1,154 @@
+Carry detector
+==============
+
+The carry detector decides the digit's carry from Z = X + Y alone and codes it on two lines, carry_out_a = [Z >= 2] and carry_out_b = [Z >= -1]. The carry is then Ca + Cb - 1, and the zero carry is the code (0, 1). The high detector trips at Z = +1.5 levels and the low detector at Z = -1.5 levels, with one level equal to VDD/15 (120 mV at 1.8 V).
+
+Each detector is a floating-gate inverter whose gate is coupled to x and y through two equal capacitors Cx and to a threshold line through Ct. During reset a transmission gate shorts the floating gate to the inverter's output, so the gate stores the inverter's own switching voltage, and its spread over process and mismatch cancels. When reset falls, the threshold line steps by VDD (down in the high detector, up in the low one), which moves the trip to Ct/Cx x 15 = 1.5 levels of Z. The trip is set by a capacitor ratio, not by a threshold voltage ("Multiple-Input Neuron MOS Operational Amplifier for Voltage-Mode Multivalued Full Adders", section III).
+
+The floating-gate inverter drives a two-input gate that forces the zero carry code during reset (a NOR with the hold line in the high detector, a NAND with hold_n in the low one). The gate's output is the carry line to the upper digit, and an inverter behind it drives the inverted line to the summing gate.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Direction
+     - Use
+   * - x, y
+     - in
+     - the digit's inputs, Vref + level x code/2 each, held at Vref during reset
+   * - reset
+     - in
+     - the digit's reset clock, high for the first 40 ns of each 100 ns period
+   * - carry_out_a
+     - out
+     - high detector, [Z >= 2], low during reset. Maximum load: one unit capacitor of the upper digit's carry-in and 10 fF of wiring
+   * - carry_out_b
+     - out
+     - low detector, [Z >= -1], high during reset. Maximum load as carry_out_a
+   * - carry_out_a_n, carry_out_b_n
+     - out
+     - the inverted lines to the summing gate. Maximum load: four unit capacitors and 10 fF of wiring each
+   * - vdd, vss
+     - supply
+     - 1.8 V and ground
+
+The loads are given in the description (comparator.load) and the cell is sized for them at the high capacitor corner. The trip bench connects them as kit MIM units and ideal wiring capacitors.
+
+Timing
+------
+
+The inputs move 1 ns after reset falls and must be back at Vref no later than 5 ns after reset rises (timing.input_return_ns). The reset switches need the remaining 35 ns to settle each floating gate after a full-scale code, so an input that returns later leaves a wrong reference on the gate.
+
+The clock chain inside the cell orders the events after reset falls. Two stages make phi and phi_n for the switch gates, two more step the threshold lines, and two long-channel stages release the forcing gates from the low threshold line. The step therefore lands after the switches are off, and the forcing gates release after the step, at every corner. The trip bench measures both intervals.
+
+Sizing
+------
+
+karsum sizes the cell from the comparator section of the description::
+
+    python3 -m karsum size designs/sd4_digit.yaml --out build
+
+The sizing report (doc/reports/carry_detector_sizing.md, written by that command) gives every size with its rule. In short:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Item
+     - Size
+     - Set by
+   * - Ct, Cx
+     - 1 and 10 units of 17.40 fF
+     - the trip level, Ct/Cx = 1.5/15
+   * - floating-gate inverter
+     - Wn 3.62 um, Wp 7.24 um, L 0.5 um
+     - L by the gain at the smallest overdrive, W by settling the gate in the 35 ns after the inputs return
+   * - reset switch
+     - 1.5 um each, L 0.15 um
+     - its charge injection on Cx
+   * - NOR, NAND, output inverters
+     - near minimum
+     - the carry line loads within 0.5 ns
+   * - clock chain
+     - 0.42/0.84 um, L 0.15 um and 1.0 um
+     - the order of switch, step and release
+
+The two self-biased inverters draw 21.1 uA at tt during reset, over the 20 uA that the plan allots to the detectors. The excess comes out of the digit's margin, and the digit's supply_current row will judge it.
+
+The layout is drawn by layout/devices.tcl (Magic with the kit's device generators) and layout/place.py (klayout.db placement and wiring). Each capacitor array holds its Cx and Ct units in a ring of dummy units, the floating gate is wired on the top plate, and a vss shield on li1 and met1 lies under the floating-gate routes. Every port is labelled on met2.
+
+Results
+-------
+
+The trip bench (benches/carry_detector_trip.sp) runs on the extracted netlist. Each evaluation holds one level of Z, the carry is read 1 ns before the evaluation ends, and the level is bisected over reset and evaluation cycles in one ngspice run. Each cycle follows one at Z = -6 (high detector) or +6 (low detector) whose inputs return exactly at the deadline. The settling rows repeat the bisection with 600 ns evaluations at ss_cold.
+
+The figures below come from ``make test`` at commit 46b581d (signoff 1.6c, corners tt, ss_cold, ss_hot, ff_cold and ff_hot; the 3-sigma rows use 30 fixed-seed mismatch samples at tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Corner
+   * - cd_trip_high
+     - +/-36 mV
+     - -8.2 mV
+     - ff_hot
+   * - cd_trip_high_3sigma
+     - +/-36 mV
+     - -7.5 mV
+     - tt
+   * - cd_trip_low
+     - +/-36 mV
+     - -5.4 mV
+     - ff_hot
+   * - cd_trip_low_3sigma
+     - +/-36 mV
+     - -4.8 mV
+     - tt
+   * - cd_bisection_high, cd_bisection_low
+     - 1 mV
+     - 0.47 mV
+     - every corner
+   * - cd_settle_high
+     - +/-1 mV
+     - 0.75 mV
+     - ss_cold
+   * - cd_settle_low
+     - +/-1 mV
+     - -0.25 mV
+     - ss_cold
+   * - cd_order_step
+     - at least 0 ns
+     - 0.15 ns
+     - ff_hot
+   * - cd_order_release
+     - at least 0 ns
+     - 0.41 ns
+     - ff_cold
+   * - cd_zero_pulse_a
+     - 0.18 V
+     - 24 mV
+     - ff_cold
+   * - cd_zero_pulse_b
+     - 0.18 V
+     - 8 mV
+     - ss_hot
+   * - cd_decision_high
+     - 5 ns
+     - 1.94 ns
+     - ss_cold
+   * - cd_decision_low
+     - 5 ns
+     - 2.94 ns
+     - ss_cold
+
+The drawn cell is 153.78 um x 20.80 um (3199 um2). signoff's DRC, LVS and extraction pass on it. signoff runs the density rules only on cells marked for them, which this cell is not, and it does not run the antenna rules. Each floating gate is joined to its reset switch's diffusion, which gives it a discharge path during processing, but no antenna check has been run on it.
+
+tests/test_trip_compare.py compares each computed trip with an ngspice .tran of the schematic at tt, so an inverted carry sense fails it. The planted fault tests/faults/carry_sense_inverted.patch swaps carry_out_a with carry_out_a_n in the high detector, and that test fails on it.

@@ -39,6 +39,10 @@ Python packages: PyYAML, numpy and klayout, with pytest for the tests. All of th
 
 A description with a missing key, a wrong type or an unphysical value stops karsum with an error that names the key and the reason, and nothing is written.
 
+## Documents
+
+doc/carry_detector.rst is the carry detector's user guide, with its ports, timing, sizing and sign-off figures. doc/design_review.rst holds the review findings of the plan and what covers each.
+
 ## Open items
 
 signoff/pending lists every row, cell, view and fault that is not built or not met yet, with its reason. `make test` prints it after the sign-off run.
