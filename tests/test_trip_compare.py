@@ -82,6 +82,13 @@ def figures_of(log):
     return figures
 
 
+def clean_figures(deck, folder):
+    log = ngspice(deck, folder)
+    errors = ngspice_errors(log)
+    assert not errors, "ngspice reported errors:\n" + "\n".join(errors)
+    return figures_of(log)
+
+
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("carry_detector")
@@ -208,10 +215,7 @@ echo "self_bias_b_mv = $&self_bias_b_mv"
 .endc
 .end
 """)
-    log = ngspice(deck, folder)
-    errors = ngspice_errors(log)
-    assert not errors, "ngspice reported errors:\n" + "\n".join(errors)
-    figures = figures_of(log)
+    figures = clean_figures(deck, folder)
     for name in ("supply_ua", "self_bias_a_mv", "self_bias_b_mv"):
         assert name in figures, f"the operating point printed no {name}"
 
@@ -273,10 +277,7 @@ end
 .endc
 .end
 """)
-    log = ngspice(deck, folder)
-    errors = ngspice_errors(log)
-    assert not errors, "ngspice reported errors:\n" + "\n".join(errors)
-    figures = figures_of(log)
+    figures = clean_figures(deck, folder)
     problems = []
     for side in ("a", "b"):
         name = f"tau_{side}_ns"
