@@ -77,7 +77,7 @@ The sizing report (doc/reports/carry_detector_sizing.md, written by that command
      - 0.42/0.84 um, L 0.15 um and 1.0 um
      - the order of switch, step and release
 
-The two self-biased inverters draw 21.1 uA at tt during reset, over the 20 uA that the plan allots to the detectors. The excess comes out of the digit's margin, and the digit's supply_current row will judge it.
+The two self-biased inverters draw 21.1 uA at tt during reset, over the 20 uA that the description allots to the detectors (comparator.current_ua). The excess comes out of the digit's margin, and the digit's supply_current row will judge it.
 
 The layout is drawn by layout/devices.tcl (Magic with the kit's device generators) and layout/place.py (klayout.db placement and wiring). Each capacitor array holds its Cx and Ct units in a ring of dummy units, the floating gate is wired on the top plate, and a vss shield on li1 and met1 lies under the floating-gate routes. Every port is labelled on met2.
 

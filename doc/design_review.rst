@@ -79,7 +79,7 @@ Second review
      - Fix
      - Covered by
    * - 1
-     - Inputs allowed to return to Vref at any time in reset. A return 30 ns into reset leaves FG+ about 65 mV off, and the same late return leaves a detector's floating gate off by a large fraction of a level.
+     - Inputs allowed to return to Vref at any time in reset. A return 30 ns into reset leaves FG+ about 65 mV off. The detector shows the same fault: on its extracted netlist at ss_cold, inputs returned 30 ns into reset after a full-scale code move the high trip by -53 mV, and the low trip leaves its bracket above Z = -1 (``signoff sim signoff/sd4_digit.toml cd_trip --corner ss_cold --samples 0 --at treturn=30n`` at commit b961f79).
      - high
      - The description gives the latest return, timing.input_return_ns (5 ns after reset rises). The detector's inverter width is sized to settle its gate from the largest kick (6 levels) in the 35 ns that remain, and its bench returns the inputs exactly then, after an evaluation at Z = -6 or +6.
      - carry detector: the cd_trip bench (each trip is read in the cycle after a full-scale code). Summing amplifier: open.
