@@ -149,6 +149,8 @@ The figures below come from ``make test`` at commit 46b581d (signoff 1.6c, corne
      - 2.94 ns
      - ss_cold
 
+CI extracts capacitance only, because wire resistance makes the bench runs about ten times as long, which is more than CI has on two cores. A run with wire resistance extracted as well (``signoff run signoff/sd4_digit.toml --only pex,spec`` at commit 46b581d with the cell's parasitics set to "rc", which ``-D parasitics=rc`` now does) took 26 minutes on 8 cores and passed every row above. Against the table, its worst trip figures moved by less than 0.5 mV (cd_trip_high -7.7 mV, cd_trip_high_3sigma -7.4 mV, cd_trip_low -5.4 mV, cd_trip_low_3sigma -4.7 mV, the settling rows unchanged), its times by less than 0.12 ns (cd_decision_low 3.06 ns), and the zero-code pulse from 24 mV to 21 mV.
+
 The drawn cell is 153.78 um x 20.80 um (3199 um2). signoff's DRC, LVS and extraction pass on it. signoff runs the density rules only on cells marked for them, which this cell is not, and it does not run the antenna rules. Each floating gate is joined to its reset switch's diffusion, which gives it a discharge path during processing, but no antenna check has been run on it.
 
 tests/test_trip_compare.py compares each computed trip with an ngspice .tran of the schematic at tt, so an inverted carry sense fails it. The planted fault tests/faults/carry_sense_inverted.patch swaps carry_out_a with carry_out_a_n in the high detector, and that test fails on it.
