@@ -254,7 +254,8 @@ def test_reset_time_constant_matches_a_transient(built):
     folder = built["folder"] / "settling"
     folder.mkdir()
     deck = folder / "settling.sp"
-    high = VDD / 2 + 3 * VDD / built["description"].signed_digit.divisions
+    digit = built["description"].signed_digit
+    high = VDD / 2 + digit.z_max / 2 * VDD / digit.divisions
     deck.write_text(header(built, f"carry detector reset settling at {corner}", corner) + f"""
 vsup vdd 0 {{vdd}}
 vgnd vss 0 0
