@@ -51,7 +51,7 @@ pytest: all
 # the verdict is judged after the open items are printed
 signoff: all
 	@signoff run signoff/sd4_digit.toml | tee build/signoff.log; \
-	echo; echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending; \
+	echo; $(MAKE) --no-print-directory pending; \
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "make test: signoff did not pass"; exit 1; }
 
 pending:

@@ -1,7 +1,6 @@
 """Carry detector trip and current against ngspice."""
 
 import json
-import os
 import re
 import shlex
 import shutil
@@ -13,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from karsum import carry_detector, equations
-from karsum.characterise import CORNERS
+from karsum.characterise import CORNERS, library as kit_library
 from karsum.description import load_description
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,14 +39,6 @@ def tool(name):
     path = shutil.which(name)
     assert path, f"{name} is not on PATH, so the comparison can't run"
     return path
-
-
-def kit_library():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set, so the comparison can't run"
-    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    assert library.is_file(), f"kit library not found: {library}"
-    return library
 
 
 def run(command, folder):
