@@ -6,7 +6,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DESIGN = designs/sd4_digit.yaml
 CELLS = carry_detector summing_amp
-DRAWN = carry_detector
+DRAWN = carry_detector summing_amp
 
 SIZED = $(CELLS:%=build/sized/%.json)
 SCHEMATICS = $(CELLS:%=build/xschem/%.sch)
@@ -36,12 +36,12 @@ build/netlist/%.spice: build/xschem/%.sch
 		--tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory' -o $(dir $@) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
-# device cells from the kit's generators, then placement and wiring
-build/gds/%.gds: build/sized/%.json layout/devices.tcl layout/place.py
-	@mkdir -p build/layout/devices build/gds
-	KARSUM_SIZED=$< KARSUM_DEVICES=build/layout/devices \
+# device cells from the kit's generators, then each cell's own placement and wiring
+build/gds/%.gds: build/sized/%.json layout/devices.tcl layout/placement.py layout/%.py
+	@mkdir -p build/layout/$*/devices build/gds
+	KARSUM_SIZED=$< KARSUM_DEVICES=build/layout/$*/devices \
 		magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl </dev/null
-	$(PYTHON) layout/place.py $< build/layout/devices $@
+	$(PYTHON) layout/$*.py $< build/layout/$*/devices $@
 
 # committed views, compared with fresh ones by signoff's rebuilt check
 views: sized

@@ -40,7 +40,7 @@ HEADROOM_MARGIN_V = 0.02
 # last evaluation takes the other half, and each switch settles its kick to a tenth of the bar.
 SWITCH_SHARE = 0.5
 SWITCH_RESIDUE_SHARE = 0.1
-LOGIC_WIDTH = 0.42
+CLOCK_WIDTH = 0.84
 # Drain junction per um of width, taken from the minimum-length switch devices
 JUNCTION_MODEL = {"n": "nfet_01v8", "p": "pfet_01v8"}
 
@@ -278,9 +278,10 @@ def size(description, nfet=None, pfet=None, switches=None):
     sizing.add("Rz", f"res_high_po W {RESISTOR_WIDTH:g} um, L {rz_length:g} um ({rz / 1e3:.2f} kOhm)",
                f"(1 + C_out / Cc) / gm6 = {rz_target / 1e3:.2f} kOhm, which puts the zero on the output pole; "
                f"C_out = {c_out * 1e15:.0f} fF")
-    sizing.add("clock chain", f"six inverters of {LOGIC_WIDTH:g}/{2 * LOGIC_WIDTH:g} um, L {MIN_LENGTH:g} um",
+    sizing.add("clock chain", f"six inverters of {CLOCK_WIDTH:g}/{2 * CLOCK_WIDTH:g} um, L {MIN_LENGTH:g} um",
                "reset to phi2_n and phi2 for SW2, two delay stages, then phi1_n and phi1 for SW1, so that SW2 "
-               "is off before SW1 starts to open and both are off well before the inputs move")
+               "is off before SW1 starts to open and both are off well before the inputs move; twice the "
+               "minimum width, because each phase carries about 8 fF of wiring in the layout")
 
     # corner values of the small-signal model
     for corner, (process, passives, temperature) in CORNERS.items():
@@ -385,8 +386,8 @@ def _netlist(sizing, rules, sizes):
              ("delay_2", "phi1_n"), ("phi1_n", "phi1")]
     for index, (gate, output) in enumerate(chain, start=1):
         circuit.transistors += [
-            device(f"MCN{index}", "nfet_01v8", output, gate, "vss", LOGIC_WIDTH, MIN_LENGTH, 1, "clock"),
-            device(f"MCP{index}", "pfet_01v8", output, gate, "vdd", 2 * LOGIC_WIDTH, MIN_LENGTH, 1, "clock"),
+            device(f"MCN{index}", "nfet_01v8", output, gate, "vss", CLOCK_WIDTH, MIN_LENGTH, 1, "clock"),
+            device(f"MCP{index}", "pfet_01v8", output, gate, "vdd", 2 * CLOCK_WIDTH, MIN_LENGTH, 1, "clock"),
         ]
     circuit.capacitors.append(Capacitor("CC", "cap_mim_m3_1", "cz", "sum", 1, "compensation",
                                         sizes["cc_side"], sizes["cc_side"]))

@@ -59,12 +59,37 @@ proc main {argv} {
             $output_folder
     }
 
-    # Draw the unit capacitor
+    # Draw the unit capacitor, and every capacitor sized by its own plate
     set unit [dict get $circuit unit_capacitor]
     set name [format "%s_w%d_l%d" [dict get $unit model] \
         [grid_nm [dict get $unit w]] [grid_nm [dict get $unit l]]]
     draw_cell $name [dict get $unit model] \
         [dict create w [dict get $unit w] l [dict get $unit l] nx 1 ny 1] $output_folder
+    foreach capacitor [dict get $circuit capacitors] {
+        if {![dict exists $capacitor w] || [dict get $capacitor w] == 0} {
+            continue
+        }
+        set name [format "%s_w%d_l%d" [dict get $capacitor model] \
+            [grid_nm [dict get $capacitor w]] [grid_nm [dict get $capacitor l]]]
+        draw_cell $name [dict get $capacitor model] \
+            [dict create w [dict get $capacitor w] l [dict get $capacitor l] nx 1 ny 1] $output_folder
+    }
+
+    # Draw each poly resistor with the kit generator of its width
+    # The kit draws res_high_po only in fixed widths, each with its own generator.
+    if {[dict exists $circuit resistors]} {
+        foreach resistor [dict get $circuit resistors] {
+            set width [dict get $resistor w]
+            set generator [format "%s_%sp%02d" [dict get $resistor model] \
+                [expr {int($width)}] [expr {round(($width - int($width)) * 100)}]]
+            if {[info procs sky130::sky130_fd_pr__${generator}_draw] eq ""} {
+                error "[dict get $resistor name]: the kit has no generator for [dict get $resistor model] $width um wide"
+            }
+            set name [format "%s_w%d_l%d" [dict get $resistor model] \
+                [grid_nm $width] [grid_nm [dict get $resistor l]]]
+            draw_cell $name $generator [dict create l [dict get $resistor l] guard 1] $output_folder
+        }
+    }
 }
 
 # Exit with an error status, which Magic does not give for a failed script

@@ -1,4 +1,4 @@
-# Carry detector placement and routing
+# Placement pieces shared by the cells
 
 import argparse
 import json
@@ -23,6 +23,7 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
+LICON = (66, 44)
 CAPM = (89, 44)
 BOUNDARY = (235, 4)
 MET2_LABEL = (69, 5)
@@ -41,6 +42,9 @@ TRUNK_WIDTH = 400
 TRUNK_PITCH = 800
 TRUNK_KEEP_OUT = 1500    # around floating-gate wiring
 VIA1_SIZE = 150
+VIA_SPACE = 170          # via1 to via1
+GUARD_CLEARANCE = 500    # guard track's tie to the nearest riser centre
+GUARD_PAD = 320          # met1 under a guard tie, enclosing its via1 by 85 on every side
 VIA2_SIZE = 200
 VIA3_SIZE = 200
 MCON_SIZE = 170
@@ -52,6 +56,7 @@ RING_GAP = 400           # between guard rings, so that their contacts clear lic
 IMPLANT_MARGIN = 125     # select implant past a tap edge
 WELL_MARGIN = 265        # n-well past a guard ring centre line
 LI_SPACE = 170
+LI_END = 20              # a terminal's li past its met1
 UNIT_SPACE = 1200        # the kit generator's spacing between MIM units
 LINE_OFFSETS = (-1000, -400, 200)
 DOWN_OFFSET = 800
@@ -152,6 +157,39 @@ class TransistorCell:
         self.height = self.boundary.height()
 
 
+def open_ring(layout, geometry, side):
+    # Copy a finger without the ring side that faces its channel
+    # A floating-gate route must leave a p device over a vss shield, which the finger's
+    # own vdd ring would cut, so that side of the ring is left out and the row's
+    # n-well tap stays on the other three.
+    name = "%s_open_%s" % (geometry.cell.name, side)
+    cell = layout.cell(name)
+    if cell is None:
+        cell = layout.create_cell(name)
+        box = geometry.boundary
+        far = 10 * (box.width() + box.height())
+        sign = -1 if side == "bottom" else 1
+        inner = box.bottom + RING_HALF if side == "bottom" else box.top - RING_HALF
+        implant_x = box.right - RING_HALF - IMPLANT_MARGIN
+
+        def beyond(y, half_width=far):
+            return db.Region(db.Box(-half_width, min(y, sign * far), half_width, max(y, sign * far)))
+
+        ring_implant = NSDM if layout.find_layer(*NWELL) is not None and not db.Region(
+            geometry.cell.begin_shapes_rec(layout.find_layer(*NWELL))).is_empty() else PSDM
+        for index in layout.layer_indexes():
+            info = layout.get_info(index)
+            region = db.Region(geometry.cell.begin_shapes_rec(index))
+            spec = (info.layer, info.datatype)
+            if spec in (TAP, LI, LICON):
+                region -= beyond(inner)
+            elif spec == ring_implant:
+                region -= beyond(inner - sign * IMPLANT_MARGIN, implant_x)
+                region -= beyond(inner + sign * IMPLANT_MARGIN)
+            cell.shapes(index).insert(region)
+    return TransistorCell(layout, cell)
+
+
 class UnitCell:
     # Generated MIM unit: capm on the left, bottom-plate pickup on the right
 
@@ -205,9 +243,12 @@ class Pin:
 class Channel:
     # Horizontal met2 tracks between rows
 
-    def __init__(self, name, devices_above):
+    def __init__(self, name, devices_above, banded=False):
         self.name = name
         self.devices_above = devices_above
+        self.banded = banded
+        self.separate = {}
+        self.guards = []
         self.pins = []
         self.extents = {}
         self.outer = set()
@@ -223,12 +264,21 @@ class Channel:
         xs = [pin.x for pin in self.pins if pin.net == net] + list(self.extents.get(net, []))
         return min(xs) - TRACK_END, max(xs) + TRACK_END
 
+    def band(self, net):
+        # Nets reached only from the devices' side pack nearest them, so risers never cross
+        if net in self.outer:
+            return 3
+        if not self.banded:
+            return 0
+        sides = {pin.from_above == self.devices_above for pin in self.pins if pin.net == net}
+        return {frozenset([True]): 0, frozenset([False]): 2}.get(frozenset(sides), 1)
+
     def assign(self):
         # Pack tracks left edge first, outer nets farthest from the devices
         ends = []
-        for outer in (False, True):
+        for band in range(4):
             first = len(ends)
-            nets = sorted((n for n in self.nets() if (n in self.outer) == outer),
+            nets = sorted((n for n in self.nets() if self.band(n) == band),
                           key=lambda n: self.span(n)[0])
             for net in nets:
                 low, high = self.span(net)
@@ -239,7 +289,24 @@ class Channel:
                 ends[row] = high
                 self.rows[net] = row
         self.row_count = len(ends)
+        self.add_guards()
         self.check_risers()
+
+    def add_guards(self):
+        # Put a guard track between neighbouring tracks of two nets that must not couple
+        for pair, guard in sorted(self.separate.items(), key=lambda item: sorted(item[0])):
+            first, second = sorted(pair)
+            if first not in self.rows or second not in self.rows or abs(self.rows[first] - self.rows[second]) != 1:
+                continue
+            low = max(self.span(first)[0], self.span(second)[0])
+            high = min(self.span(first)[1], self.span(second)[1])
+            if high <= low:
+                continue
+            row = max(self.rows[first], self.rows[second])
+            self.rows = {net: r + (r >= row) for net, r in self.rows.items()}
+            self.guards = [(net, r + (r >= row), a, b) for net, r, a, b in self.guards]
+            self.guards.append((guard, row, low, high))
+            self.row_count += 1
 
     def check_risers(self):
         # Risers of two nets must neither overlap nor cross
@@ -264,9 +331,12 @@ class Channel:
         return 2 * CHANNEL_EDGE + max(self.row_count - 1, 0) * TRACK_PITCH
 
     def track_y(self, net):
+        return self.row_y(self.rows[net])
+
+    def row_y(self, row):
         if self.devices_above:
-            return self.y1 - CHANNEL_EDGE - self.rows[net] * TRACK_PITCH
-        return self.y0 + CHANNEL_EDGE + self.rows[net] * TRACK_PITCH
+            return self.y1 - CHANNEL_EDGE - row * TRACK_PITCH
+        return self.y0 + CHANNEL_EDGE + row * TRACK_PITCH
 
 
 def pair_columns(devices, floating):
@@ -295,23 +365,6 @@ def column_nets(column):
     return nets
 
 
-def order_detector(columns, floating_net, array_left):
-    # Floating-gate inverter next to its array, then its switch, then the rest
-    def rank(column):
-        device = column["p"] or column["n"]
-        if column["kind"] == "gate" and device.transistor["g"] == floating_net:
-            return 0
-        return 1 if column["kind"] == "switch" else 2
-    ordered = sorted(columns, key=rank)
-    return ordered if array_left else ordered[::-1]
-
-
-def order_shared(columns, left_nets, right_nets):
-    # Pull columns toward the detector that they serve
-    def pull(column):
-        nets = column_nets(column)
-        return len(nets & right_nets) - len(nets & left_nets)
-    return sorted(columns, key=pull)
 
 
 def choose_grid(count):
@@ -507,22 +560,20 @@ class Array:
         canvas.box(MET1, x - RISER_END, y - RISER_WIDTH // 2, self.exit_x + SHIELD_WIDTH // 2, y + RISER_WIDTH // 2)
 
 
-class Builder:
-    # Places and wires one carry detector
+
+class Block:
+    # Device rows between routing channels, shared by every cell
 
     def __init__(self, circuit, device_folder):
         self.circuit = circuit
         self.ports = list(circuit["ports"])
-        self.floating = list(circuit["floating"])
-        if len(self.floating) != 2:
-            raise LayoutError("expected two floating nets, found %d" % len(self.floating))
+        self.floating = list(circuit.get("floating", []))
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.canvas = Canvas(self.layout, self.layout.create_cell(circuit["cell"]))
-        self.top = Channel("top", False)
-        self.mid = Channel("middle", True)
-        self.bottom = Channel("bottom", True)
-        self.channels = (self.top, self.mid, self.bottom)
+        self.channels = ()
+        self.ties = []
+        self.trunks = {}
         self.load(device_folder)
 
     def load(self, folder):
@@ -535,220 +586,70 @@ class Builder:
             if name not in cells:
                 cells[name] = TransistorCell(self.layout, load_cell(self.layout, os.path.join(folder, name + ".gds")))
             self.devices += [Device(transistor, cells[name]) for _ in range(fingers)]
-        spec = self.circuit["unit_capacitor"]
-        name = cell_name(spec["model"], spec["w"], spec["l"])
-        self.unit = UnitCell(self.layout, load_cell(self.layout, os.path.join(folder, name + ".gds")))
+        spec = self.circuit.get("unit_capacitor")
+        self.unit = None
+        if spec is not None and any(not c.get("w") for c in self.circuit.get("capacitors", [])):
+            name = cell_name(spec["model"], spec["w"], spec["l"])
+            path = os.path.join(folder, name + ".gds")
+            if os.path.isfile(path):
+                self.unit = UnitCell(self.layout, load_cell(self.layout, path))
 
-    def build_arrays(self):
-        groups = {}
-        for capacitor in self.circuit["capacitors"]:
-            groups.setdefault(capacitor["group"], []).append(capacitor)
-        self.arrays = []
-        for net in self.floating:
-            owners = [g for g, members in groups.items() if all(c["top"] == net for c in members)]
-            if len(owners) != 1:
-                raise LayoutError("floating net %s must own exactly one capacitor group" % net)
-            self.arrays.append(Array(owners[0], groups[owners[0]], self.unit, self.ports))
-        self.arrays[1].outer_left = False
-        for array in self.arrays:
-            print("place: %s has %d x %d units in a dummy ring" % (array.name, array.rows, array.columns))
+    def add_ring_ties(self, row, channel, net):
+        # Tie the ring at the far corner of every device and at the row's end
+        corners = [(d, d.bounds()[0]) for d in row] + [(row[-1], row[-1].bounds()[2])]
+        for device, x in corners:
+            below = channel.devices_above
+            ring_y = (lambda d, b: lambda: d.bounds()[1] if b else d.bounds()[3])(device, below)
+            inset = (MCON_SIZE // 2 + MCON_END) * (1 if below else -1)
+            start = (lambda ring, inset: lambda: ring() + inset)(ring_y, inset)
+            channel.pins.append(Pin(net, x, below, start))
+            self.ties.append((snap(x), ring_y))
 
-    def order_columns(self):
-        groups = {}
-        for device in self.devices:
-            groups.setdefault(device.transistor["group"], []).append(device)
-        owners = []
-        for net in self.floating:
-            owner = [name for name, members in groups.items()
-                     if any(net in (d.transistor["g"], d.transistor["d"], d.transistor["s"]) for d in members)]
-            if len(owner) != 1:
-                raise LayoutError("floating net %s must belong to exactly one transistor group" % net)
-            owners.append(owner[0])
-        floating = set(self.floating)
-        sides = []
-        for owner, array in zip(owners, self.arrays):
-            nets = set().union(*(column_nets(c) for c in pair_columns(groups[owner], floating)))
-            sides.append((nets | set(array.down_nets)) - {"vdd", "vss"})
-        shared = []
-        for name in groups:
-            if name not in owners:
-                shared += pair_columns(groups[name], floating)
-        self.columns = (order_detector(pair_columns(groups[owners[0]], floating), self.floating[0], True)
-                        + order_shared(shared, sides[0], sides[1])
-                        + order_detector(pair_columns(groups[owners[1]], floating), self.floating[1], False))
-
-    def place_columns(self):
-        # Place columns left to right between the two arrays
-        left, right = self.arrays
-        outer = max(len(array.row_nets) for array in self.arrays) * TRUNK_PITCH + OUTER_MARGIN
-        left.x = outer
-        self.block_left = left.x + left.exit_x + SHIELD_WIDTH // 2 + BLOCK_SPACE
-        x = self.block_left
-        for column in self.columns:
-            members = [d for d in (column["p"], column["n"]) if d is not None]
-            width = max(d.geometry.width for d in members)
-            for device in members:
-                device.x = x + width // 2 - device.geometry.boundary.center().x
-            column["x0"] = x
-            x += width + RING_GAP
-        self.block_right = x - RING_GAP
-        right.x = self.block_right + BLOCK_SPACE + SHIELD_WIDTH // 2 + right.exit_x
-        self.p_devices = [c["p"] for c in self.columns if c["p"] is not None]
-        self.n_devices = [c["n"] for c in self.columns if c["n"] is not None]
-
-    def orient(self):
-        # Face gates or switch stubs to the middle channel
-        # A switch puts its floating-gate stub on the side of its array.
-        middle = (self.block_left + self.block_right) / 2
-        for column in self.columns:
-            for device in (column["p"], column["n"]):
-                if device is None:
-                    continue
-                transistor = device.transistor
-                if column["kind"] == "gate":
-                    device.mirror = device.is_p
-                    device.left_net, device.right_net = transistor["s"], transistor["d"]
-                    continue
-                device.mirror = not device.is_p
-                fg = transistor["d"] if transistor["d"] in self.floating else transistor["s"]
-                other = transistor["s"] if fg == transistor["d"] else transistor["d"]
-                if column["x0"] < middle:
-                    device.left_net, device.right_net = fg, other
-                else:
-                    device.left_net, device.right_net = other, fg
-
-    def collect_pins(self):
-        # Device risers: gate to one channel, stubs to the other
-        for device in self.p_devices + self.n_devices:
-            gate_faces_middle = device.mirror if device.is_p else not device.mirror
-            outer = self.top if device.is_p else self.bottom
-            gate_channel, stub_channel = (self.mid, outer) if gate_faces_middle else (outer, self.mid)
-            geometry = device.geometry
-            pins = [(gate_channel, device.transistor["g"], geometry.gate)]
-            pins += list(zip((stub_channel, stub_channel), (device.left_net, device.right_net), geometry.stubs))
-            for channel, net, box in pins:
-                from_above = channel is self.bottom or (channel is self.mid and device.is_p)
-                start = (lambda d, y: lambda: d.to_y(y))(device, box.center().y)
-                channel.pins.append(Pin(net, device.x + box.center().x, from_above, start))
-
-        # Ring ties at the far corner of every device and at the row's end
-        self.ties = []
-        for row, channel, net in ((self.p_devices, self.top, "vdd"), (self.n_devices, self.bottom, "vss")):
-            corners = [(d, d.bounds()[0]) for d in row] + [(row[-1], row[-1].bounds()[2])]
-            for device, x in corners:
-                below = channel is self.bottom
-                ring_y = (lambda d, b: lambda: d.bounds()[1] if b else d.bounds()[3])(device, below)
-                inset = (MCON_SIZE // 2 + MCON_END) * (1 if below else -1)
-                start = (lambda ring, inset: lambda: ring() + inset)(ring_y, inset)
-                channel.pins.append(Pin(net, x, below, start))
-                self.ties.append((snap(x), ring_y))
-
-        # Array risers, and extents for the shield drop and the floating gates
-        for array in self.arrays:
-            for net in array.row_nets:
-                start = (lambda a, n: lambda: a.y + a.line_y(0, n) - RISER_END)(array, net)
-                self.top.pins.append(Pin(net, array.global_x(array.trunk_x[net]), False, start))
-                self.top.outer.add(net)
-            for net, x, y in array.down_points():
-                start = (lambda a, y: lambda: a.y + y + RISER_END)(array, y)
-                self.bottom.pins.append(Pin(net, array.global_x(x), True, start))
-                self.bottom.outer.add(net)
-            self.bottom.extents.setdefault("vss", []).append(array.global_x(array.exit_x))
-            self.mid.extents.setdefault(array.top_net, []).append(array.global_x(array.exit_x))
-
-    def choose_trunks(self):
-        # Join channels of one net by a met3 trunk, away from the floating gates
-        keep_out = []
-        for array in self.arrays:
-            xs = [p.x for p in self.mid.pins if p.net == array.top_net] + [array.global_x(array.exit_x)]
-            keep_out.append((min(xs) - TRUNK_KEEP_OUT, max(xs) + TRUNK_KEEP_OUT))
-        present_in = {channel.name: set(channel.nets()) for channel in self.channels}
-        self.trunks = {}
-        used = []
-        for net in sorted(set().union(*present_in.values())):
-            channels = [c for c in self.channels if net in present_in[c.name]]
-            if len(channels) < 2:
-                continue
-            if net in self.floating:
-                raise LayoutError("floating net %s would need a trunk" % net)
-            xs = sorted(p.x for c in channels for p in c.pins if p.net == net)
-            wanted = xs[len(xs) // 2]
-            candidates = [x for x in range(self.block_left + TRUNK_PITCH, self.block_right - TRUNK_PITCH // 2, TRUNK_PITCH // 2)
-                          if all(not low <= x <= high for low, high in keep_out)
-                          and all(abs(x - other) >= TRUNK_PITCH for other in used)]
-            if not candidates:
-                raise LayoutError("no room for the trunk of %s" % net)
-            x = min(candidates, key=lambda c: (abs(c - wanted), c))
-            used.append(x)
-            self.trunks[net] = (x, channels)
-            for channel in channels:
-                channel.extents.setdefault(net, []).append(x)
-
-    def stack(self):
-        # Stack the bottom channel, n row, middle channel, p row and top channel
-        for channel in self.channels:
-            channel.assign()
-            print("place: %s channel has %d tracks" % (channel.name, channel.row_count))
-        self.bottom.y0 = 0
-        self.bottom.y1 = self.bottom.height()
-        self.mid.y0 = self.bottom.y1 + max(d.geometry.height for d in self.n_devices)
-        for device in self.n_devices:
-            box = device.geometry.boundary
-            device.y = self.mid.y0 + box.bottom if device.mirror else self.mid.y0 - box.top
-        self.mid.y1 = self.mid.y0 + self.mid.height()
-        for device in self.p_devices:
-            box = device.geometry.boundary
-            device.y = self.mid.y1 + box.top if device.mirror else self.mid.y1 - box.bottom
-        self.top.y0 = self.mid.y1 + max(d.geometry.height for d in self.p_devices)
-        self.top.y1 = self.top.y0 + self.top.height()
-
-        # Level each array's exit with its track, clear of the outer tracks below
-        outer_bottom = max([self.bottom.track_y(n) + TRACK_WIDTH // 2 for n in self.bottom.outer] or [0])
-        for array in self.arrays:
-            wanted = self.mid.track_y(array.top_net) - array.gap_y()
-            array.y = max(wanted, outer_bottom + TRACK_GAP - array.lowest_met2(), 0)
-
-        # Raise the outer top tracks over the exits
-        def blocked():
-            return any(self.top.track_y(net) - TRACK_WIDTH // 2 < array.y + array.gap_y() + EXIT_PAD // 2 + TRACK_GAP
-                       for array in self.arrays for net in self.top.outer)
-        while blocked():
-            self.top.add_outer_row()
-            self.top.y1 = self.top.y0 + self.top.height()
-
-    def draw_devices(self):
+    def draw_row(self, row, is_p, breaks=()):
+        # Place the fingers and merge neighbouring guard rings across their gaps
+        # A finger listed in breaks keeps its ring apart from the one on its left.
         canvas = self.canvas
-        for device in self.devices:
+        for device in row:
             canvas.place(device.geometry.cell, device.x, device.y, device.mirror)
+        layers = (TAP, LI, NSDM) if is_p else (TAP, LI, PSDM)
+        for left, right in zip(row, row[1:]):
+            if right in breaks:
+                continue
+            lx0, ly0, lx1, ly1 = left.bounds()
+            rx0, ry0, rx1, ry1 = right.bounds()
+            y0, y1 = max(ly0, ry0) - RING_HALF, min(ly1, ry1) + RING_HALF
+            for spec in layers:
+                grow = IMPLANT_MARGIN if spec in (PSDM, NSDM) else 0
+                canvas.box(spec, lx1 - RING_HALF - grow, y0 - grow, rx0 + RING_HALF + grow, y1 + grow)
 
-        # Merge neighbouring guard rings across their gaps
-        for row, layers in ((self.n_devices, (TAP, LI, PSDM)), (self.p_devices, (TAP, LI, NSDM))):
-            for left, right in zip(row, row[1:]):
-                lx0, ly0, lx1, ly1 = left.bounds()
-                rx0, ry0, rx1, ry1 = right.bounds()
-                y0, y1 = max(ly0, ry0) - RING_HALF, min(ly1, ry1) + RING_HALF
-                for spec in layers:
-                    grow = IMPLANT_MARGIN if spec in (PSDM, NSDM) else 0
-                    canvas.box(spec, lx1 - RING_HALF - grow, y0 - grow, rx0 + RING_HALF + grow, y1 + grow)
+        # Cover a p row with one n-well
+        if is_p:
+            bounds = [d.bounds() for d in row]
+            canvas.box(NWELL, min(b[0] for b in bounds) - WELL_MARGIN, min(b[1] for b in bounds) - WELL_MARGIN,
+                       max(b[2] for b in bounds) + WELL_MARGIN, max(b[3] for b in bounds) + WELL_MARGIN)
 
-        # Cover the p row with one n-well
-        bounds = [d.bounds() for d in self.p_devices]
-        canvas.box(NWELL, min(b[0] for b in bounds) - WELL_MARGIN, min(b[1] for b in bounds) - WELL_MARGIN,
-                   max(b[2] for b in bounds) + WELL_MARGIN, max(b[3] for b in bounds) + WELL_MARGIN)
-
-    def riser(self, channel, net, x, y_from):
+    def riser(self, channel, net, x, y_from, landed=None):
         y = channel.track_y(net)
         low, high = (y - RISER_END, y_from) if y < y_from else (y_from, y + RISER_END)
         self.canvas.box(MET1, x - RISER_WIDTH // 2, low, x + RISER_WIDTH // 2, high)
-        self.canvas.square(VIA1, x, y, VIA1_SIZE)
+
+        # Share the via of a same-net riser too close for a second one, joined on met1
+        landed = [] if landed is None else landed
+        near = next((other for other in landed if abs(other - x) < VIA1_SIZE + VIA_SPACE), None)
+        if near is None:
+            self.canvas.square(VIA1, x, y, VIA1_SIZE)
+            landed.append(x)
+        elif abs(near - x) >= RISER_WIDTH:
+            self.canvas.box(MET1, min(near, x), y - RISER_WIDTH // 2, max(near, x), y + RISER_WIDTH // 2)
 
     def draw_wiring(self):
         canvas = self.canvas
 
         # Draw risers, with an mcon where a riser ties a guard ring
         for channel in self.channels:
+            landed = {}
             for pin in channel.pins:
-                self.riser(channel, pin.net, pin.x, pin.start())
+                self.riser(channel, pin.net, pin.x, pin.start(), landed.setdefault(pin.net, []))
         for x, ring_y in self.ties:
             canvas.square(MCON, x, ring_y(), MCON_SIZE)
 
@@ -758,67 +659,67 @@ class Builder:
                 low, high = channel.span(net)
                 y = channel.track_y(net)
                 canvas.box(MET2, low, y - TRACK_WIDTH // 2, high, y + TRACK_WIDTH // 2)
+        for channel in self.channels:
+            for net, row, low, high in channel.guards:
+                self.draw_guard(channel, row, low, high)
         for net, (x, channels) in sorted(self.trunks.items()):
             ys = [channel.track_y(net) for channel in channels]
             canvas.box(MET3, x - TRUNK_WIDTH // 2, min(ys) - PAD // 2, x + TRUNK_WIDTH // 2, max(ys) + PAD // 2)
             for y in ys:
                 canvas.square(VIA2, x, y, VIA2_SIZE)
 
-    def draw_arrays(self):
-        for array in self.arrays:
-            mirror = db.Trans.R0 if array.outer_left else db.Trans.M90
-            self.canvas.transform = db.Trans(mirror, array.x, array.y)
-            array.draw(self.canvas)
-        self.canvas.transform = db.Trans()
-
-    def draw_floating_gates(self):
+    def shield_channel(self, channel, devices):
+        # Lay li tied to the lower row's rings under the channel's floating-gate wiring
         canvas = self.canvas
-        for array in self.arrays:
-            net = array.top_net
-            x = array.global_x(array.exit_x)
-            y_exit = array.y + array.gap_y()
-            y_track = self.mid.track_y(net)
-            y_vss = self.bottom.track_y("vss")
+        xs = [p.x for p in channel.pins if p.net in self.floating]
+        low, high = channel.y0 - RING_HALF, channel.y1 - RING_HALF - LI_SPACE
+        canvas.box(LI, min(xs) - SHIELD_WIDTH // 2, low, max(xs) + SHIELD_WIDTH // 2, high)
 
-            # Drop from the spine to the middle channel on met2
-            canvas.box(MET2, x - TRACK_WIDTH // 2, y_track, x + TRACK_WIDTH // 2, y_exit)
+        # Carry it under each floating riser to the kit's li spacing from the terminal
+        # The generators draw a terminal's li up to 20 nm past its met1.
+        for device in devices:
+            geometry = device.geometry
+            terminals = [(device.transistor["g"], geometry.gate)]
+            terminals += list(zip((device.left_net, device.right_net), geometry.stubs))
+            below = device.bounds()[3] <= channel.y0
+            for net, box in terminals:
+                if net not in self.floating:
+                    continue
+                x = device.x + box.center().x
+                x0 = min(device.x + box.left - LI_END, x - RISER_WIDTH // 2)
+                x1 = max(device.x + box.right + LI_END, x + RISER_WIDTH // 2)
+                y0, y1 = sorted((device.to_y(box.bottom), device.to_y(box.top)))
+                if below and y1 + LI_END + LI_SPACE < low:
+                    canvas.box(LI, x0, y1 + LI_END + LI_SPACE, x1, low + RING_HALF)
+                elif not below and y0 - LI_END - LI_SPACE > high:
+                    canvas.box(LI, x0, high - RING_HALF, x1, y0 - LI_END - LI_SPACE)
 
-            # Shield the drop with a met1 strip down to the vss track
-            canvas.box(MET1, x - SHIELD_WIDTH // 2, y_vss - RISER_END, x + SHIELD_WIDTH // 2,
-                       max(y_exit, y_track) + EXIT_PAD // 2 + 100)
-            canvas.square(VIA1, x, y_vss, VIA1_SIZE)
+    def draw_guard(self, channel, row, low, high):
+        # Draw a guard track and drop it to the li shield at each end clear of the risers
+        canvas = self.canvas
+        y = channel.row_y(row)
+        canvas.box(MET2, low, y - TRACK_WIDTH // 2, high, y + TRACK_WIDTH // 2)
+        free = [x for x in range(snap(low) + TRACK_END, snap(high) - TRACK_END + 1, GRID * 10)
+                if all(abs(x - pin.x) >= GUARD_CLEARANCE for pin in channel.pins)]
+        if not free:
+            raise LayoutError("%s channel: no room to tie the guard track" % channel.name)
+        for x in sorted({free[0], free[-1]}):
+            canvas.square(VIA1, x, y, VIA1_SIZE)
+            canvas.square(MET1, x, y, GUARD_PAD)
+            canvas.square(MCON, x, y, MCON_SIZE)
 
-            # Shield the middle-channel wiring with li tied to the n-row ring and the strip
-            xs = [p.x for p in self.mid.pins if p.net == net] + [x]
-            canvas.box(LI, min(xs) - SHIELD_WIDTH // 2, self.mid.y0 - RING_HALF,
-                       max(xs) + SHIELD_WIDTH // 2, self.mid.y1 - RING_HALF - LI_SPACE)
-            canvas.square(MCON, x, y_track, MCON_SIZE)
-
-    def label_ports(self):
-        for net in self.ports:
-            channel = next((c for c in (self.top, self.bottom, self.mid) if net in c.rows), None)
-            if channel is None:
-                raise LayoutError("port %s has no track" % net)
-            low, high = channel.span(net)
-            self.canvas.text(MET2_LABEL, net, (low + high) // 2, channel.track_y(net))
-
-    def build(self):
-        self.build_arrays()
-        self.order_columns()
-        self.place_columns()
-        self.orient()
-        self.collect_pins()
-        self.choose_trunks()
-        self.stack()
-        self.draw_devices()
-        self.draw_wiring()
-        self.draw_arrays()
-        self.draw_floating_gates()
-        self.label_ports()
+    def label_net(self, net, channels):
+        # Label a net at the middle of its first track
+        channel = next((c for c in channels if net in c.rows), None)
+        if channel is None:
+            raise LayoutError("net %s has no track" % net)
+        low, high = channel.span(net)
+        self.canvas.text(MET2_LABEL, net, (low + high) // 2, channel.track_y(net))
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Place and wire the carry detector from its sized description.")
+def run(builder_class, description):
+    # Build one cell from its sized JSON and write its GDS
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("circuit", help="sized circuit description (JSON)")
     parser.add_argument("devices", help="folder of device GDS files written by devices.tcl")
     parser.add_argument("output", help="GDS file to write")
@@ -829,15 +730,17 @@ def main():
             circuit = json.load(handle)
         print("place: %s with %d transistors and %d capacitors"
               % (circuit["cell"], len(circuit["transistors"]), len(circuit["capacitors"])))
-        builder = Builder(circuit, arguments.devices)
+        builder = builder_class(circuit, arguments.devices)
         builder.build()
     except (LayoutError, OSError, ValueError, KeyError) as problem:
         print("place: %s" % (problem if not isinstance(problem, KeyError) else "missing key %s" % problem),
               file=sys.stderr)
         return 1
 
-    # Move the origin to the lower-left corner, report the size and write the layout
+    # Drop device cells left unused, move the origin to the lower-left corner and write the layout
     cell = builder.canvas.cell
+    for other in [c.cell_index() for c in builder.layout.top_cells() if c.cell_index() != cell.cell_index()]:
+        builder.layout.delete_cell_rec(other)
     corner = cell.bbox().p1
     cell.transform(db.Trans(-corner.x, -corner.y))
     box = cell.dbbox()
@@ -847,7 +750,3 @@ def main():
     builder.layout.write(arguments.output)
     print("place: wrote %s" % arguments.output)
     return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -14,7 +14,7 @@
 | Ce | 8 units and a 3.25 x 3.25 um trim (23.12 fF) | Ce = Cf (ratio / gamma - 1) - C0- = 162.32 fF with ratio 2.6667, gamma 0.9643 and C0- 22.05 fF |
 | Cc | 13.9 x 13.9 um MIM (395 fF) | gm1 / (2 pi GBW) with GBW = ln(360 mV / 3 mV) / (2 pi beta 25 ns) = 84.3 MHz, beta = 0.362 |
 | Rz | res_high_po W 0.35 um, L 6.07 um (7.00 kOhm) | (1 + C_out / Cc) / gm6 = 7.01 kOhm, which puts the zero on the output pole; C_out = 580 fF |
-| clock chain | six inverters of 0.42/0.84 um, L 0.15 um | reset to phi2_n and phi2 for SW2, two delay stages, then phi1_n and phi1 for SW1, so that SW2 is off before SW1 starts to open and both are off well before the inputs move |
+| clock chain | six inverters of 0.84/1.68 um, L 0.15 um | reset to phi2_n and phi2 for SW2, two delay stages, then phi1_n and phi1 for SW1, so that SW2 is off before SW1 starts to open and both are off well before the inputs move; twice the minimum width, because each phase carries about 8 fF of wiring in the layout |
 
 ## Predicted figures at tt
 
