@@ -118,6 +118,7 @@ class Builder(Block):
                     device.left_net, device.right_net = fg, other
                 else:
                     device.left_net, device.right_net = other, fg
+        self.open_floating_rings(self.devices)
 
     def collect_pins(self):
         # Device risers: gate to one channel, stubs to the other
@@ -243,9 +244,11 @@ class Builder(Block):
             canvas.box(LI, min(xs) - SHIELD_WIDTH // 2, self.mid.y0 - RING_HALF,
                        max(xs) + SHIELD_WIDTH // 2, self.mid.y1 - RING_HALF - LI_SPACE)
             canvas.square(MCON, x, y_track, MCON_SIZE)
+        self.shield_risers(self.mid, self.devices)
 
     def label_ports(self):
-        for net in self.ports:
+        # Label the floating gates as well, so that layout checks can find them
+        for net in self.ports + self.floating:
             self.label_net(net, (self.top, self.bottom, self.mid))
 
     def build(self):

@@ -43,8 +43,12 @@ TRUNK_PITCH = 800
 TRUNK_KEEP_OUT = 1500    # around floating-gate wiring
 VIA1_SIZE = 150
 VIA_SPACE = 170          # via1 to via1
-GUARD_CLEARANCE = 500    # guard track's tie to the nearest riser centre
-GUARD_PAD = 320          # met1 under a guard tie, enclosing its via1 by 85 on every side
+PLATE_HALF = 600         # half the height of the met2 plate under a met3 track
+PLATE_HOLE = 340         # half a hole in the plate around a via stack, past met2 spacing
+TIE_CLEARANCE = 500      # plate tie to the nearest riser centre
+TIE_PAD = 320            # met1 under a plate tie, enclosing its via1 by 85 on every side
+SCREEN_SPACE = 300       # met1 screen to a floating riser
+MET3_LABEL = (70, 5)
 VIA2_SIZE = 200
 VIA3_SIZE = 200
 MCON_SIZE = 170
@@ -64,6 +68,7 @@ ROW_VIA_DX = 350         # from the capm edge, clear of capm by more than 100
 DOWN_VIA_DX = 900
 PLATE_STRIP = 600        # met4 joining top plates
 SHIELD_WIDTH = 800
+SPINE_SHIELD = 800       # met1 under the top-plate spine where it leaves the array
 EXIT_SPACE = 1000        # array edge to the floating-gate drop
 BLOCK_SPACE = 1000       # floating-gate drop to the transistors
 OUTER_MARGIN = 500
@@ -247,8 +252,7 @@ class Channel:
         self.name = name
         self.devices_above = devices_above
         self.banded = banded
-        self.separate = {}
-        self.guards = []
+        self.plated = {}
         self.pins = []
         self.extents = {}
         self.outer = set()
@@ -266,17 +270,21 @@ class Channel:
 
     def band(self, net):
         # Nets reached only from the devices' side pack nearest them, so risers never cross
+        # A plated net packs below the mixed nets, so that their risers from the far side
+        # pass under its plate.
         if net in self.outer:
-            return 3
+            return 4
+        if net in self.plated:
+            return 2
         if not self.banded:
             return 0
         sides = {pin.from_above == self.devices_above for pin in self.pins if pin.net == net}
-        return {frozenset([True]): 0, frozenset([False]): 2}.get(frozenset(sides), 1)
+        return {frozenset([True]): 0, frozenset([False]): 3}.get(frozenset(sides), 1)
 
     def assign(self):
         # Pack tracks left edge first, outer nets farthest from the devices
         ends = []
-        for band in range(4):
+        for band in range(5):
             first = len(ends)
             nets = sorted((n for n in self.nets() if self.band(n) == band),
                           key=lambda n: self.span(n)[0])
@@ -289,24 +297,17 @@ class Channel:
                 ends[row] = high
                 self.rows[net] = row
         self.row_count = len(ends)
-        self.add_guards()
+        self.clear_plates()
         self.check_risers()
 
-    def add_guards(self):
-        # Put a guard track between neighbouring tracks of two nets that must not couple
-        for pair, guard in sorted(self.separate.items(), key=lambda item: sorted(item[0])):
-            first, second = sorted(pair)
-            if first not in self.rows or second not in self.rows or abs(self.rows[first] - self.rows[second]) != 1:
+    def clear_plates(self):
+        # Give every plated track an empty row on each side for its plate
+        for net in sorted(self.plated, key=lambda n: self.rows.get(n, -1), reverse=True):
+            if net not in self.rows:
                 continue
-            low = max(self.span(first)[0], self.span(second)[0])
-            high = min(self.span(first)[1], self.span(second)[1])
-            if high <= low:
-                continue
-            row = max(self.rows[first], self.rows[second])
-            self.rows = {net: r + (r >= row) for net, r in self.rows.items()}
-            self.guards = [(net, r + (r >= row), a, b) for net, r, a, b in self.guards]
-            self.guards.append((guard, row, low, high))
-            self.row_count += 1
+            row = self.rows[net]
+            self.rows = {n: r + (r > row) + (r >= row) for n, r in self.rows.items()}
+            self.row_count += 2
 
     def check_risers(self):
         # Risers of two nets must neither overlap nor cross
@@ -523,6 +524,10 @@ class Array:
         canvas.box(MET4, first_x + strip_x - PLATE_STRIP // 2, spine_y - PLATE_STRIP // 2,
                    self.exit_x + PAD // 2, spine_y + PLATE_STRIP // 2)
 
+        # Shield the spine on met1 from the ring of dummies to the floating-gate drop
+        ring_edge = self.unit_centre(self.columns + 1, 0)[0] + unit.capm.right
+        canvas.box(MET1, ring_edge, spine_y - SPINE_SHIELD // 2, self.exit_x, spine_y + SPINE_SHIELD // 2)
+
         # Drop the top-plate net to met2 beside the ring
         canvas.square(MET4, self.exit_x, spine_y, PAD)
         canvas.square(VIA3, self.exit_x, spine_y, VIA3_SIZE)
@@ -605,6 +610,20 @@ class Block:
             channel.pins.append(Pin(net, x, below, start))
             self.ties.append((snap(x), ring_y))
 
+    def open_floating_rings(self, devices):
+        # Open the vdd ring of every p finger on a floating net toward its gate or stubs
+        for device in devices:
+            transistor = device.transistor
+            gate = transistor["g"] in self.floating
+            stubs = bool({transistor["d"], transistor["s"]} & set(self.floating))
+            if not device.is_p or not (gate or stubs):
+                continue
+            if gate and stubs:
+                raise LayoutError("%s has floating nets on both sides" % transistor["name"])
+
+            # The gate contact is on the cell's top, and the stubs leave through its bottom
+            device.geometry = open_ring(self.layout, device.geometry, "top" if gate else "bottom")
+
     def draw_row(self, row, is_p, breaks=()):
         # Place the fingers and merge neighbouring guard rings across their gaps
         # A finger listed in breaks keeps its ring apart from the one on its left.
@@ -658,10 +677,12 @@ class Block:
             for net in channel.nets():
                 low, high = channel.span(net)
                 y = channel.track_y(net)
-                canvas.box(MET2, low, y - TRACK_WIDTH // 2, high, y + TRACK_WIDTH // 2)
+                canvas.box(MET3 if net in channel.plated else MET2, low, y - TRACK_WIDTH // 2,
+                           high, y + TRACK_WIDTH // 2)
         for channel in self.channels:
-            for net, row, low, high in channel.guards:
-                self.draw_guard(channel, row, low, high)
+            for net, plate_net in sorted(channel.plated.items()):
+                if net in channel.rows:
+                    self.draw_plate(channel, net)
         for net, (x, channels) in sorted(self.trunks.items()):
             ys = [channel.track_y(net) for channel in channels]
             canvas.box(MET3, x - TRUNK_WIDTH // 2, min(ys) - PAD // 2, x + TRUNK_WIDTH // 2, max(ys) + PAD // 2)
@@ -670,10 +691,14 @@ class Block:
 
     def shield_channel(self, channel, devices):
         # Lay li tied to the lower row's rings under the channel's floating-gate wiring
-        canvas = self.canvas
         xs = [p.x for p in channel.pins if p.net in self.floating]
+        self.canvas.box(LI, min(xs) - SHIELD_WIDTH // 2, channel.y0 - RING_HALF,
+                        max(xs) + SHIELD_WIDTH // 2, channel.y1 - RING_HALF - LI_SPACE)
+        self.shield_risers(channel, devices)
+
+    def shield_risers(self, channel, devices):
+        canvas = self.canvas
         low, high = channel.y0 - RING_HALF, channel.y1 - RING_HALF - LI_SPACE
-        canvas.box(LI, min(xs) - SHIELD_WIDTH // 2, low, max(xs) + SHIELD_WIDTH // 2, high)
 
         # Carry it under each floating riser to the kit's li spacing from the terminal
         # The generators draw a terminal's li up to 20 nm past its met1.
@@ -694,19 +719,67 @@ class Block:
                 elif not below and y0 - LI_END - LI_SPACE > high:
                     canvas.box(LI, x0, high - RING_HALF, x1, y0 - LI_END - LI_SPACE)
 
-    def draw_guard(self, channel, row, low, high):
-        # Draw a guard track and drop it to the li shield at each end clear of the risers
+    def draw_plate(self, channel, net):
+        # Lift a track to met3 over a met2 plate, so that risers crossing under it are shielded
         canvas = self.canvas
-        y = channel.row_y(row)
-        canvas.box(MET2, low, y - TRACK_WIDTH // 2, high, y + TRACK_WIDTH // 2)
-        free = [x for x in range(snap(low) + TRACK_END, snap(high) - TRACK_END + 1, GRID * 10)
-                if all(abs(x - pin.x) >= GUARD_CLEARANCE for pin in channel.pins)]
-        if not free:
-            raise LayoutError("%s channel: no room to tie the guard track" % channel.name)
-        for x in sorted({free[0], free[-1]}):
-            canvas.square(VIA1, x, y, VIA1_SIZE)
-            canvas.square(MET1, x, y, GUARD_PAD)
-            canvas.square(MCON, x, y, MCON_SIZE)
+        y = channel.track_y(net)
+        low, high = channel.span(net)
+        stacks = []
+        for x in sorted({pin.x for pin in channel.pins if pin.net == net}):
+            if stacks and x - stacks[-1] < PAD + VIA_SPACE:
+                canvas.box(MET2, stacks[-1], y - PAD // 2, x + PAD // 2, y + PAD // 2)
+                continue
+            stacks.append(x)
+        for pin in channel.pins:
+            if pin.net != net or pin.from_above != channel.devices_above:
+                continue
+            for other in self.floating:
+                if other != net and other in channel.rows and channel.span(other)[0] <= pin.x <= channel.span(other)[1]:
+                    raise LayoutError("%s channel: a riser of %s would cross %s" % (channel.name, net, other))
+        plate = db.Region(db.Box(snap(low), y - PLATE_HALF, snap(high), y + PLATE_HALF))
+        for x in stacks:
+            canvas.square(MET2, x, y, PAD)
+            canvas.square(VIA2, x, y, VIA2_SIZE)
+            canvas.square(MET3, x, y, PAD)
+            plate -= db.Region(db.Box(x - PLATE_HOLE, y - PLATE_HOLE, x + PLATE_HOLE, y + PLATE_HOLE))
+        for x in {pin.x for pin in channel.pins if pin.net == net}:
+            plate -= db.Region(db.Box(x - PLATE_HOLE, y - PLATE_HOLE, x + PLATE_HOLE, y + PLATE_HOLE))
+        for polygon in plate.each():
+            self.canvas.cell.shapes(canvas.layer(MET2)).insert(polygon)
+
+        # Tie every piece of the plate down to the li shield clear of the risers
+        for polygon in plate.each():
+            box = polygon.bbox()
+            free = [x for x in range(box.left + TIE_PAD, box.right - TIE_PAD + 1, GRID * 10)
+                    if all(abs(x - pin.x) >= TIE_CLEARANCE for pin in channel.pins)]
+            if not free:
+                raise LayoutError("%s channel: no room to tie the plate under %s" % (channel.name, net))
+            for x in sorted({free[0], free[-1]}):
+                canvas.square(VIA1, x, y, VIA1_SIZE)
+                canvas.square(MET1, x, y, TIE_PAD)
+                canvas.square(MCON, x, y, MCON_SIZE)
+
+    def screen_risers(self, channel):
+        # Put a vss met1 strip between neighbouring risers of two floating nets
+        # The li shield lies under them, but nothing on met1 would stop their sidewall coupling.
+        canvas = self.canvas
+        pins = sorted(channel.pins, key=lambda pin: pin.x)
+        for left, right in zip(pins, pins[1:]):
+            if (left.net not in self.floating or right.net not in self.floating or left.net == right.net
+                    or left.from_above != right.from_above):
+                continue
+            x = (left.x + right.x) // 2
+            if right.x - left.x < 2 * (RISER_WIDTH + SCREEN_SPACE):
+                raise LayoutError("%s channel: no room for a screen between %s and %s at x = %.3f um"
+                                  % (channel.name, left.net, right.net, x / 1000))
+            ys = [channel.track_y(left.net), channel.track_y(right.net)]
+            if left.from_above:
+                low, high = min(ys) - RISER_END, channel.y1
+            else:
+                low, high = channel.y0, max(ys) + RISER_END
+            canvas.box(MET1, x - RISER_WIDTH // 2, low, x + RISER_WIDTH // 2, high)
+            canvas.square(MCON, x, channel.y0 + MCON_SIZE if not left.from_above else channel.y1 - 2 * MCON_SIZE - LI_SPACE,
+                          MCON_SIZE)
 
     def label_net(self, net, channels):
         # Label a net at the middle of its first track
@@ -714,7 +787,8 @@ class Block:
         if channel is None:
             raise LayoutError("net %s has no track" % net)
         low, high = channel.span(net)
-        self.canvas.text(MET2_LABEL, net, (low + high) // 2, channel.track_y(net))
+        layer = MET3_LABEL if net in channel.plated else MET2_LABEL
+        self.canvas.text(layer, net, (low + high) // 2, channel.track_y(net))
 
 
 def run(builder_class, description):

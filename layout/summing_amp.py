@@ -4,10 +4,9 @@ import os
 import sys
 
 from placement import (
-    BOUNDARY, LI, LI_SPACE, MCON, MCON_END, MCON_SIZE, MET1, MET2, MET3, MET4, PAD, EXIT_PAD, RING_GAP, RING_HALF, RISER_END,
-    RISER_WIDTH, SHIELD_WIDTH, TRACK_END, TRACK_WIDTH, TRUNK_KEEP_OUT, TRUNK_PITCH, TRUNK_WIDTH, VIA1, VIA1_SIZE,
-    VIA2, VIA2_SIZE, VIA3, VIA3_SIZE, Block, Channel, Device, LayoutError, Pin, cell_name, db, grid_nm,
-    load_cell, open_ring, region_boxes, run, snap)
+    BOUNDARY, EXIT_PAD, MCON, MCON_END, MCON_SIZE, MET1, MET3, MET4, PAD, RING_GAP, TRUNK_KEEP_OUT, TRUNK_PITCH,
+    TRUNK_WIDTH, VIA2, VIA2_SIZE, VIA3, VIA3_SIZE, Block, Channel, Device, LayoutError, Pin, cell_name, db,
+    load_cell, region_boxes, run, snap)
 
 BREAK_GAP = 1000         # between rings kept apart, past the tap spacing of 270
 COLUMN_GAP = 1200        # between the rows and the compensation parts
@@ -20,7 +19,7 @@ STRAP_OVERLAP = 500      # met4 strap onto the top plate
 class Part:
     # A resistor or capacitor cell with its bounding box
 
-    def __init__(self, layout, cell):
+    def __init__(self, cell):
         self.cell = cell
         self.box = cell.bbox()
 
@@ -35,7 +34,7 @@ class Builder(Block):
         self.bottom = Channel("bottom", True)
         self.lower = Channel("lower", True, banded=True)
         self.gate = Channel("gate", True, banded=True)
-        self.gate.separate[frozenset(self.floating)] = "vss"
+        self.gate.plated[self.floating[1]] = "vss"
         self.top = Channel("top", False, banded=True)
         self.channels = (self.bottom, self.lower, self.gate, self.top)
         self.load_parts(device_folder)
@@ -49,9 +48,9 @@ class Builder(Block):
         self.capacitor = capacitors[0]
         self.resistor = resistors[0]
         name = cell_name(self.capacitor["model"], self.capacitor["w"], self.capacitor["l"])
-        self.cc = Part(self.layout, load_cell(self.layout, os.path.join(folder, name + ".gds")))
+        self.cc = Part(load_cell(self.layout, os.path.join(folder, name + ".gds")))
         name = cell_name(self.resistor["model"], self.resistor["w"], self.resistor["l"])
-        self.rz = Part(self.layout, load_cell(self.layout, os.path.join(folder, name + ".gds")))
+        self.rz = Part(load_cell(self.layout, os.path.join(folder, name + ".gds")))
 
     def fingers(self, name):
         found = [d for d in self.devices if d.transistor["name"] == name]
@@ -121,10 +120,7 @@ class Builder(Block):
             device.mirror = device in self.n_switches
         for device in self.row_p:
             device.mirror = device not in self.p_switches
-        self.open_fingers = []
-        for device in self.p_switches:
-            device.geometry = open_ring(self.layout, device.geometry, "bottom")
-            self.open_fingers.append(device)
+        self.open_floating_rings(self.row_p)
 
     def place_row(self, row, x, breaks=(), partners=None):
         # Place fingers left to right, each p partner centred over its n finger
@@ -320,6 +316,7 @@ class Builder(Block):
         self.draw_wiring()
         self.draw_parts()
         self.shield_channel(self.gate, self.row_n + self.row_p)
+        self.screen_risers(self.gate)
         self.label_ports()
 
 
