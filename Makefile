@@ -15,7 +15,7 @@ LAYOUTS = $(DRAWN:%=build/gds/%.gds)
 NETWORK = build/benches/summing_amp_network.spice
 KARSUM_SOURCES = $(wildcard karsum/*.py) $(wildcard data/*.csv)
 
-.PHONY: all sized netlist layout views test pytest signoff pending data clean
+.PHONY: all sized netlist layout views test pytest checks signoff pending data clean
 .SECONDARY:
 
 all: sized netlist layout
@@ -51,6 +51,12 @@ views: sized
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
+# the project's own layout checks of the guard ring and the floating-gate shield
+checks: layout
+	$(PYTHON) -m karsum.layout_check guard-ring build/gds/summing_amp.gds --inputs fg_plus fg_minus
+	$(PYTHON) -m karsum.layout_check shield build/gds/summing_amp.gds --floating fg_plus fg_minus
+	$(PYTHON) -m karsum.layout_check shield build/gds/carry_detector.gds --floating fg_a fg_b
+
 # the verdict is judged after the open items are printed
 signoff: all
 	@signoff run signoff/sd4_digit.toml | tee build/signoff.log; \
@@ -61,7 +67,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 
-test: pytest signoff
+test: pytest checks signoff
 
 data:
 	$(PYTHON) -m karsum.characterise --out data/sky130_detector_devices.csv
