@@ -43,6 +43,7 @@ TRUNK_PITCH = 800
 TRUNK_KEEP_OUT = 1500    # around floating-gate wiring
 VIA1_SIZE = 150
 VIA_SPACE = 170          # via1 to via1
+MET1_SPACE = 140
 PLATE_HALF = 600         # half the height of the met2 plate under a met3 track
 PLATE_HOLE = 340         # half a hole in the plate around a via stack, past met2 spacing
 TIE_CLEARANCE = 500      # plate tie to the nearest riser centre
@@ -652,14 +653,16 @@ class Block:
         low, high = (y - RISER_END, y_from) if y < y_from else (y_from, y + RISER_END)
         self.canvas.box(MET1, x - RISER_WIDTH // 2, low, x + RISER_WIDTH // 2, high)
 
-        # Share the via of a same-net riser too close for a second one, joined on met1
+        # Fill the gap to a same-net riser closer than met1 spacing, where the two run side by side
         landed = [] if landed is None else landed
-        near = next((other for other in landed if abs(other - x) < VIA1_SIZE + VIA_SPACE), None)
-        if near is None:
+        for other, other_low, other_high in landed:
+            if RISER_WIDTH <= abs(other - x) < RISER_WIDTH + MET1_SPACE:
+                self.canvas.box(MET1, min(other, x), max(low, other_low), max(other, x), min(high, other_high))
+
+        # Share the via of a same-net riser too close for a second one
+        if all(abs(other - x) >= VIA1_SIZE + VIA_SPACE for other, _, _ in landed):
             self.canvas.square(VIA1, x, y, VIA1_SIZE)
-            landed.append(x)
-        elif abs(near - x) >= RISER_WIDTH:
-            self.canvas.box(MET1, min(near, x), y - RISER_WIDTH // 2, max(near, x), y + RISER_WIDTH // 2)
+        landed.append((x, low, high))
 
     def draw_wiring(self):
         canvas = self.canvas

@@ -2,14 +2,14 @@
 
 karsum sizes capacitive-input summing amplifiers by equation and proves each sizing on a block that is drawn, extracted and signed off on SKY130 at 1.8 V. The first block is one digit of a radix-4 signed-digit full adder, built on a floating-gate summing op-amp with clocked offset cancellation ("Multiple-Input Neuron MOS Operational Amplifier for Voltage-Mode Multivalued Full Adders", sections II and III).
 
-You describe a digit in YAML (designs/sd4_digit.yaml). karsum checks the description, sizes each cell, and writes an xschem schematic and symbol, a sizing report that gives every size with the rule behind it, and a sized circuit description. xschem writes the netlist, and the layout generator draws the same circuit with the kit's device generators and KLayout. The carry detector is the first cell that goes the whole way. The summing amplifier is sized by gm/ID from the project's own device tables and proved against ngspice on its schematic. Its layout comes next.
+You describe a digit in YAML (designs/sd4_digit.yaml). karsum checks the description, sizes each cell, and writes an xschem schematic and symbol, a sizing report that gives every size with the rule behind it, and a sized circuit description. xschem writes the netlist, and the layout generator draws the same circuit with the kit's device generators and KLayout. The carry detector and the summing amplifier go the whole way, each drawn, extracted and held to its rows at five corners and over mismatch. The summing amplifier is sized by gm/ID from the project's own device tables. The summing capacitor array and the assembled digit come next.
 
 ## Set-up
 
 On a fresh machine of this kind, two commands do everything:
 
     make          # sizing, schematics, netlists and layouts, into build/
-    make test     # pytest, then signoff run signoff/sd4_digit.toml, then the open items
+    make test     # pytest, the layout checks, then signoff run signoff/sd4_digit.toml, then the open items
 
 `make test` builds first, so it also works alone. CI calls it from .ci/run, which installs the Python packages and any missing Debian package and stops with a message if a tool below is missing.
 
@@ -22,7 +22,7 @@ On a fresh machine of this kind, two commands do everything:
 | xschem | netlists from the generated schematics |
 | Magic | the kit's device generators, and extraction inside signoff |
 | netgen | LVS inside signoff |
-| KLayout | placement and wiring (klayout.db), and the kit's DRC deck inside signoff |
+| KLayout | placement and wiring (klayout.db), the project's layout checks (LayoutToNetlist), and the kit's DRC deck inside signoff |
 | tcllib | the JSON reader of the Magic layout script (Debian package tcllib) |
 
 The sky130A kit is read from `$PDK_ROOT`. Nothing of the kit is copied into the repository.
@@ -37,6 +37,8 @@ Python packages: PyYAML, numpy and klayout, with pytest for the tests. All of th
 | `make data` | renews the device tables in data/ from ngspice runs on the kit's models: the detector's inverter and switch table, the gm/ID tables of nfet_01v8 and pfet_01v8, and the reset switches' table |
 | `signoff sim signoff/sd4_digit.toml cd_trip --schematic --corner ss_cold` | the trip bench on the schematic while designing |
 | `signoff sim signoff/sd4_digit.toml sa_step --schematic --corner tt` | a summing amplifier bench on its schematic |
+| `make checks` | the guard-ring check on the summing amplifier and the shield check on both cells (karsum/layout_check.py) |
+| `signoff run signoff/sd4_digit.toml -D summing_amp_layout="" --out build/signoff_schematic` | the summing amplifier's rows on its schematic instead of its extraction |
 
 A description with a missing key, a wrong type or an unphysical value stops karsum with an error that names the key and the reason, and nothing is written.
 
