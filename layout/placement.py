@@ -809,9 +809,14 @@ def run(builder_class, description):
               % (circuit["cell"], len(circuit["transistors"]), len(circuit["capacitors"])))
         builder = builder_class(circuit, arguments.devices)
         builder.build()
-    except (LayoutError, OSError, ValueError, KeyError) as problem:
-        print("place: %s" % (problem if not isinstance(problem, KeyError) else "missing key %s" % problem),
-              file=sys.stderr)
+    except (LayoutError, OSError, ValueError) as problem:
+        print("place: %s" % problem, file=sys.stderr)
+        return 1
+    except KeyError as problem:
+        print("place: missing key %s in %s" % (problem, arguments.circuit), file=sys.stderr)
+        return 1
+    except (TypeError, AttributeError) as problem:
+        print("place: a value of the wrong type in %s (%s)" % (arguments.circuit, problem), file=sys.stderr)
         return 1
 
     # Drop device cells left unused, move the origin to the lower-left corner and write the layout
