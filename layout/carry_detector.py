@@ -157,43 +157,17 @@ class Builder(Block):
         for array in self.arrays:
             xs = [p.x for p in self.mid.pins if p.net == array.top_net] + [array.global_x(array.exit_x)]
             keep_out.append((min(xs) - TRUNK_KEEP_OUT, max(xs) + TRUNK_KEEP_OUT))
-        present_in = {channel.name: set(channel.nets()) for channel in self.channels}
-        self.trunks = {}
-        used = []
-        for net in sorted(set().union(*present_in.values())):
-            channels = [c for c in self.channels if net in present_in[c.name]]
-            if len(channels) < 2:
-                continue
-            if net in self.floating:
-                raise LayoutError("floating net %s would need a trunk" % net)
-            xs = sorted(p.x for c in channels for p in c.pins if p.net == net)
-            wanted = xs[len(xs) // 2]
-            candidates = [x for x in range(self.block_left + TRUNK_PITCH, self.block_right - TRUNK_PITCH // 2, TRUNK_PITCH // 2)
-                          if all(not low <= x <= high for low, high in keep_out)
-                          and all(abs(x - other) >= TRUNK_PITCH for other in used)]
-            if not candidates:
-                raise LayoutError("no room for the trunk of %s" % net)
-            x = min(candidates, key=lambda c: (abs(c - wanted), c))
-            used.append(x)
-            self.trunks[net] = (x, channels)
-            for channel in channels:
-                channel.extents.setdefault(net, []).append(x)
+        self.join_channels(keep_out)
 
     def stack(self):
         # Stack the bottom channel, n row, middle channel, p row and top channel
-        for channel in self.channels:
-            channel.assign()
-            print("place: %s channel has %d tracks" % (channel.name, channel.row_count))
+        self.assign_channels()
         self.bottom.y0 = 0
         self.bottom.y1 = self.bottom.height()
         self.mid.y0 = self.bottom.y1 + max(d.geometry.height for d in self.n_devices)
-        for device in self.n_devices:
-            box = device.geometry.boundary
-            device.y = self.mid.y0 + box.bottom if device.mirror else self.mid.y0 - box.top
+        self.hang_row(self.n_devices, self.mid.y0)
         self.mid.y1 = self.mid.y0 + self.mid.height()
-        for device in self.p_devices:
-            box = device.geometry.boundary
-            device.y = self.mid.y1 + box.top if device.mirror else self.mid.y1 - box.bottom
+        self.stand_row(self.p_devices, self.mid.y1)
         self.top.y0 = self.mid.y1 + max(d.geometry.height for d in self.p_devices)
         self.top.y1 = self.top.y0 + self.top.height()
 

@@ -625,6 +625,56 @@ class Block:
             # The gate contact is on the cell's top, and the stubs leave through its bottom
             device.geometry = open_ring(self.layout, device.geometry, "top" if gate else "bottom")
 
+    def join_channels(self, keep_out, fixed=None):
+        # Join the channels of each net by a met3 trunk near its pins' median, clear of keep_out
+        present_in = {channel.name: set(channel.nets()) for channel in self.channels}
+        self.trunks = {}
+        used = []
+        for net, x in sorted((fixed or {}).items()):
+            channels = [c for c in self.channels if net in present_in[c.name]]
+            used.append(x)
+            self.trunks[net] = (x, channels)
+            for channel in channels:
+                channel.extents.setdefault(net, []).append(x)
+        for net in sorted(set().union(*present_in.values())):
+            channels = [c for c in self.channels if net in present_in[c.name]]
+            if len(channels) < 2 or net in self.trunks:
+                continue
+            if net in self.floating:
+                raise LayoutError("floating net %s would need a trunk" % net)
+            xs = sorted(p.x for c in channels for p in c.pins if p.net == net)
+            wanted = xs[len(xs) // 2]
+            candidates = [x for x in range(self.block_left + TRUNK_PITCH, self.block_right - TRUNK_PITCH // 2,
+                                           TRUNK_PITCH // 2)
+                          if all(not low <= x <= high for low, high in keep_out)
+                          and all(abs(x - other) >= TRUNK_PITCH for other in used)]
+            if not candidates:
+                raise LayoutError("no room for the trunk of %s" % net)
+            x = min(candidates, key=lambda c: (abs(c - wanted), c))
+            used.append(x)
+            self.trunks[net] = (x, channels)
+            for channel in channels:
+                channel.extents.setdefault(net, []).append(x)
+
+    def assign_channels(self):
+        for channel in self.channels:
+            channel.assign()
+            print("place: %s channel has %d tracks" % (channel.name, channel.row_count))
+
+    @staticmethod
+    def hang_row(row, y):
+        # Seat every finger with its boundary's top edge at y
+        for device in row:
+            box = device.geometry.boundary
+            device.y = y + box.bottom if device.mirror else y - box.top
+
+    @staticmethod
+    def stand_row(row, y):
+        # Seat every finger with its boundary's bottom edge at y
+        for device in row:
+            box = device.geometry.boundary
+            device.y = y + box.top if device.mirror else y - box.bottom
+
     def draw_row(self, row, is_p, breaks=()):
         # Place the fingers and merge neighbouring guard rings across their gaps
         # A finger listed in breaks keeps its ring apart from the one on its left.

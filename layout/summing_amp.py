@@ -4,7 +4,7 @@ import os
 import sys
 
 from placement import (
-    BOUNDARY, EXIT_PAD, MCON, MCON_END, MCON_SIZE, MET1, MET3, MET4, PAD, RING_GAP, TRUNK_KEEP_OUT, TRUNK_PITCH,
+    BOUNDARY, EXIT_PAD, MCON, MCON_END, MCON_SIZE, MET1, MET3, MET4, PAD, RING_GAP, TRUNK_KEEP_OUT,
     TRUNK_WIDTH, VIA2, VIA2_SIZE, VIA3, VIA3_SIZE, Block, Channel, Device, LayoutError, Pin, cell_name, db,
     load_cell, region_boxes, run, snap)
 
@@ -14,6 +14,7 @@ PAIR_PATTERN = "ABBAABBA"
 MIM_CLEARANCE = 2000     # cz stack to the capacitor's plate, past the kit's 1.34 um from capm
 CAPACITOR_RISE = 4000    # capacitor centre above the cz track, inside its top plate
 STRAP_OVERLAP = 500      # met4 strap onto the top plate
+PLATE_OVERLAP = 100      # sum trunk onto the capacitor's bottom plate
 
 
 class Part:
@@ -209,60 +210,27 @@ class Builder(Block):
         right = max(self.block_right, self.rz_x + self.rz_turned.right)
         self.cz_stack_x = right + COLUMN_GAP
         self.cc_x = self.cz_stack_x + MIM_CLEARANCE - self.cc.box.left
-        self.sum_trunk_x = self.cc_x + self.cc.box.right + TRUNK_WIDTH // 2 - 100
+        self.sum_trunk_x = self.cc_x + self.cc.box.right + TRUNK_WIDTH // 2 - PLATE_OVERLAP
         self.lower.extents.setdefault(self.resistor["m"], []).append(self.cz_stack_x)
 
     def choose_trunks(self):
         # Join channels of one net by met3, clear of the floating-gate wiring
         xs = [p.x for c in self.channels for p in c.pins if p.net in self.floating]
         keep_out = (min(xs) - TRUNK_KEEP_OUT, max(xs) + TRUNK_KEEP_OUT)
-        present = {c.name: set(c.nets()) for c in self.channels}
-        used = [self.sum_trunk_x]
-        sum_net = self.capacitor["bottom"]
-        channels = [c for c in self.channels if sum_net in present[c.name]]
-        self.trunks[sum_net] = (self.sum_trunk_x, channels)
-        for channel in channels:
-            channel.extents.setdefault(sum_net, []).append(self.sum_trunk_x)
-        for net in sorted(set().union(*present.values())):
-            channels = [c for c in self.channels if net in present[c.name]]
-            if len(channels) < 2 or net == sum_net:
-                continue
-            if net in self.floating:
-                raise LayoutError("floating net %s would need a trunk" % net)
-            pins = sorted(p.x for c in channels for p in c.pins if p.net == net)
-            wanted = pins[len(pins) // 2]
-            candidates = [x for x in range(self.block_left + TRUNK_PITCH, self.block_right - TRUNK_PITCH // 2,
-                                           TRUNK_PITCH // 2)
-                          if not keep_out[0] <= x <= keep_out[1]
-                          and all(abs(x - other) >= TRUNK_PITCH for other in used)]
-            if not candidates:
-                raise LayoutError("no room for the trunk of %s" % net)
-            x = min(candidates, key=lambda c: (abs(c - wanted), c))
-            used.append(x)
-            self.trunks[net] = (x, channels)
-            for channel in channels:
-                channel.extents.setdefault(net, []).append(x)
+        self.join_channels([keep_out], {self.capacitor["bottom"]: self.sum_trunk_x})
 
     def stack(self):
         # Stack the channels and rows from the bottom
-        for channel in self.channels:
-            channel.assign()
-            print("place: %s channel has %d tracks" % (channel.name, channel.row_count))
+        self.assign_channels()
         self.bottom.y0 = 0
         self.bottom.y1 = self.bottom.height()
-        sink_height = max(d.geometry.height for d in self.row_sink)
-        for device in self.row_sink:
-            device.y = self.bottom.y1 - device.geometry.boundary.bottom
-        self.lower.y0 = self.bottom.y1 + sink_height
+        self.stand_row(self.row_sink, self.bottom.y1)
+        self.lower.y0 = self.bottom.y1 + max(d.geometry.height for d in self.row_sink)
         self.lower.y1 = self.lower.y0 + self.lower.height()
         self.gate.y0 = self.lower.y1 + max(d.geometry.height for d in self.row_n)
-        for device in self.row_n:
-            box = device.geometry.boundary
-            device.y = self.gate.y0 + box.bottom if device.mirror else self.gate.y0 - box.top
+        self.hang_row(self.row_n, self.gate.y0)
         self.gate.y1 = self.gate.y0 + self.gate.height()
-        for device in self.row_p:
-            box = device.geometry.boundary
-            device.y = self.gate.y1 + box.top if device.mirror else self.gate.y1 - box.bottom
+        self.stand_row(self.row_p, self.gate.y1)
         self.top.y0 = self.gate.y1 + max(d.geometry.height for d in self.row_p)
         self.top.y1 = self.top.y0 + self.top.height()
 
