@@ -86,7 +86,7 @@ Results
 
 The trip bench (benches/carry_detector_trip.sp) runs on the extracted netlist. Each evaluation holds one level of Z, the carry is read 1 ns before the evaluation ends, and the level is bisected over reset and evaluation cycles in one ngspice run. Each cycle follows one at Z = -6 (high detector) or +6 (low detector) whose inputs return exactly at the deadline. The settling rows repeat the bisection with 600 ns evaluations at ss_cold.
 
-The figures below come from ``make test`` at commit 46b581d (signoff 1.6c, corners tt, ss_cold, ss_hot, ff_cold and ff_hot; the 3-sigma rows use 30 fixed-seed mismatch samples at tt).
+The figures below come from ``make test`` at commit 0a031e2 (signoff 1.6c, corners tt, ss_cold, ss_hot, ff_cold and ff_hot; the 3-sigma rows use 30 fixed-seed mismatch samples at tt).
 
 .. list-table::
    :header-rows: 1

@@ -29,7 +29,7 @@ First review
      - A 4-unit Cf spent the gain budget on the passive corners (+9.8 mV and -7.9 mV).
      - medium
      - Cf is 6 units, with its own 5 mV line for the passive corners. The pair is chosen for the least C0 that meets its other bars (17.9 fF), because C0 does not follow the capacitor corners.
-     - The sa_step bench prints the error of both full-scale levels at every corner on the schematic, with the sized Ce and the capacitors at each corner (-4.7 mV to +3.5 mV at commit f5e3fa2, offset included). The level_error row of the whole digit is open (codes bench).
+     - The sa_step bench prints the error of both full-scale levels at every corner on the schematic, with the sized Ce and the capacitors at each corner (-4.7 mV to +3.5 mV at commit f5e3fa2, offset included, and -10.3 mV to +6.1 mV on the extracted cell at commit 0a031e2, where fg_minus carries more wiring than the description's estimate until the annotation trims Ce). The level_error row of the whole digit is open (codes bench).
    * - R4
      - A trip read from one ramp at ss_cold lagged outward by about 90 mV of Z.
      - high
@@ -44,12 +44,12 @@ First review
      - Before the carry lands, FG+ can sit 7 levels below Vref, where no pair keeps its tail in saturation at ss_cold.
      - medium
      - The tail must stay saturated over the after-carry range only. The starved interval belongs to the slewing line.
-     - Row sa_headroom at ss_cold (common source 23.4 mV above the tail's VDSAT on the schematic at commit f5e3fa2), and row sa_settling at every corner for the codes (3, 3, +1) and (-3, -3, -1) with the carry 5 ns after the inputs. The digit's codes bench at ss_cold is open.
+     - Row sa_headroom at ss_cold (common source 23.4 mV above the tail's VDSAT on the schematic at commit f5e3fa2, 22.7 mV on the extracted cell at commit 0a031e2), and row sa_settling at every corner for the codes (3, 3, +1) and (-3, -3, -1) with the carry 5 ns after the inputs. The digit's codes bench at ss_cold is open.
    * - R7
      - The offset budget had no line for the mean from SW2's injection.
      - medium
      - A 4 mV line for the mean, with SW1 several times wider than SW2 until their injections cancel.
-     - Row sa_offset at every corner (within +/-4 mV) and sa_offset_3sigma over 30 samples at tt (within +/-13 mV), on the schematic. The digit's offset rows are open (reset bench).
+     - Row sa_offset at every corner (within +/-4 mV) and sa_offset_3sigma over 30 samples at tt (within +/-13 mV), on the extracted cell (worst +1.95 mV at ff_hot and -7.84 mV at commit 0a031e2). The digit's offset rows are open (reset bench).
    * - R8
      - .noise cannot see the sampled kT/C on the two gates.
      - stretch
@@ -82,12 +82,12 @@ Second review
      - Inputs allowed to return to Vref at any time in reset. A return 30 ns into reset leaves FG+ about 65 mV off. The detector shows the same fault: on its extracted netlist at ss_cold, inputs returned 30 ns into reset after a full-scale code move the high trip by -53 mV, and the low trip leaves its bracket above Z = -1 (``signoff sim signoff/sd4_digit.toml cd_trip --corner ss_cold --samples 0 --at treturn=30n`` at commit b961f79).
      - high
      - The description gives the latest return, timing.input_return_ns (5 ns after reset rises). The detector's inverter width is sized to settle its gate from the largest kick (6 levels) in the 35 ns that remain, and its bench returns the inputs exactly then, after an evaluation at Z = -6 or +6.
-     - carry detector: the cd_trip bench (each trip is read in the cycle after a full-scale code). Summing amplifier: rows sa_reset_fg_plus and sa_reset_cf at every corner, the inputs back exactly 5 ns after reset rises (on the schematic; after extraction open).
+     - carry detector: the cd_trip bench (each trip is read in the cycle after a full-scale code). Summing amplifier: rows sa_reset_fg_plus and sa_reset_cf at every corner on the extracted cell, the inputs back exactly 5 ns after reset rises.
    * - 2
      - No load was given for sum or the carry outputs, so settling could be signed off unloaded.
      - medium
      - The description gives the maximum loads: 0.4 pF on sum, and on each carry line one upper-digit unit, on each inverted line four summing-gate units, each plus 10 fF of wiring. The detector is sized for them at the high capacitor corner.
-     - carry detector: the cd_trip bench connects those loads (kit MIM units and the wiring). Summing amplifier: every bench loads sum with 0.4 pF, and row sa_pm_reset shows the reset loop's margin at that load at every corner (on the schematic; after extraction open).
+     - carry detector: the cd_trip bench connects those loads (kit MIM units and the wiring). Summing amplifier: every bench loads sum with 0.4 pF, and row sa_pm_reset shows the reset loop's margin at that load at every corner on the extracted cell.
    * - 3
      - The noise row counts only the switch's kT/C on FG-, not the op-amp noise that reset freezes there (about 0.27 mV more at the output, 0.54 mV in all at 27 C).
      - stretch
@@ -110,17 +110,17 @@ Third review
      - The reset settling bar watched only the gates. In reset the loop holds fg_minus on fg_plus, so the 230 mV left on Cf after S = +3 drains through SW2 alone, and a 0.42 um nfet_01v8 SW2 at ss_cold left 119 mV on Cf while fg_minus moved 0.12 mV.
      - high
      - The bar judges sum - fg_minus as well as fg_plus - vref. Both switches are low-threshold transmission gates sized to settle their own kick within half the reset left after the inputs return, and SW1 is SW2 times the injection ratio.
-     - Rows sa_reset_cf and sa_reset_fg_plus at every corner (worst -0.031 mV and -0.002 mV on the schematic at commit f5e3fa2)
+     - Rows sa_reset_cf and sa_reset_fg_plus at every corner (worst -0.031 mV and -0.002 mV on the schematic at commit f5e3fa2, -0.514 mV and -0.015 mV on the extracted cell at commit 0a031e2)
    * - R12
      - A shield check that exempts only arrays and gates fails on every switch's diffusion on a floating gate, and one that counts the substrate as vss passes a shield with a hole.
      - high
      - Device terminals on a floating net are exempt as gates are, and routes are judged against drawn vss shapes.
-     - open (summing amplifier layout)
+     - The shield check (karsum/layout_check.py, ``make checks``) on the summing amplifier and the carry detector. tests/test_layout_check.py fails it on copies of both built layouts with a hole under a floating-gate route and a hole under a route beside a reset switch, and on drawn test layouts with holes just past and just inside the 0.2 um terminal margin.
    * - R13
      - SW2 and Cf put (1 + s R2 Cf)/(1 + s R2 (Cf + Ce + C0-)) into the reset loop, and R2 Cf moves more than ten times across the corners, so the pair can't be kept away from the crossover.
      - medium
      - The sizing predicts the reset margin with this pair at every corner in its small-signal model, and Rz puts the compensation zero on the output pole.
-     - Row sa_pm_reset at every corner (worst 55.6 degrees at ff_hot against 45, on the schematic at commit f5e3fa2), the comparison of the predicted margin with the bench at tt in tests/test_summing_amp_benches.py (57.3 against 60.5 degrees at commit 2a20276), and the same bench's evaluation margin checked against a second probe at the sum port
+     - Row sa_pm_reset at every corner (worst 55.6 degrees at ff_hot against 45 on the schematic at commit f5e3fa2, 47.6 degrees on the extracted cell at commit 0a031e2), the comparison of the predicted margin with the bench at tt in tests/test_summing_amp_benches.py (57.3 against 60.5 degrees at commit 2a20276), and the same bench's evaluation margin checked against a second probe at the sum port
    * - R14
      - No bar showed the tail in saturation at ss_cold with the gates 135 mV below vref, and tables swept with the source grounded overstate the pair's headroom and C0.
      - medium
@@ -130,4 +130,4 @@ Third review
      - A guard ring that must enclose the two input devices and nothing else rejects the pair's own dummy fingers.
      - medium
      - The ring encloses the pair and its dummies, and the negative test's extra device is a real one such as the tail.
-     - open (summing amplifier layout)
+     - The guard-ring check (karsum/layout_check.py, ``make checks``) on the summing amplifier, whose ring holds 8 input and 2 dummy fingers. tests/test_layout_check.py fails it on copies of the built layout with a gap cut into the ring, the ring tied to vref, and the ring bridged to the tail's ring, and on drawn test layouts with a resistor body or a MIM plate inside the ring.
