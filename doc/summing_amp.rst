@@ -114,7 +114,7 @@ Three rows of fingers lie between four channels. The sink row holds M7's 30 fing
    * - Feature
      - How it is drawn
    * - input pair
-     - one row of fingers in the order dummy, A, B, B, A, A, B, B, A, dummy, with A the fingers of M1 and B those of M2, so that both devices share one centroid. Sources face outward on the left half and inward on the right, mirror-symmetric. The dummies have gate, source and drain on vss, so LVS drops them as shorted devices.
+     - one row of fingers in the order dummy, A, B, B, A, A, B, B, A, dummy, with A the fingers of M1 and B those of M2, so that both devices share one centroid. Each finger's source faces the block's nearer end, so the two halves mirror each other. The dummies have gate, source and drain on vss, so LVS drops them as shorted devices.
    * - guard ring
      - the fingers' own substrate rings merge into one closed ring around the pair and its dummies. It stands 1 um clear of the tail's ring and of the switches' rings and is tied to vss below the row.
    * - shield

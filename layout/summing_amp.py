@@ -81,7 +81,7 @@ class Builder(Block):
         self.dummies = [Device(dict(template), middle[0].geometry) for _ in range(2)]
         self.pair_block = [self.dummies[0]] + middle + [self.dummies[1]]
 
-        # Orient sources outward on the left half and inward on the right, mirror-symmetric
+        # Put each finger's source on the side of the block's nearer end, so the halves mirror
         for index, device in enumerate(self.pair_block):
             transistor = device.transistor
             if index < len(self.pair_block) // 2:
@@ -106,9 +106,8 @@ class Builder(Block):
 
         self.row_sink = self.fingers("M7")
         self.row_n = self.fingers("MB") + self.fingers("MT") + self.pair_block + self.n_switches + self.n_clock
-        loads = self.fingers("M3") + self.fingers("M4") + self.fingers("M6")
-        self.loads = loads
-        self.row_p = loads + self.p_switches + self.p_clock
+        self.loads = self.fingers("M3") + self.fingers("M4") + self.fingers("M6")
+        self.row_p = self.loads + self.p_switches + self.p_clock
         placed = set(self.row_sink + self.row_n + self.row_p)
         missing = [d.transistor["name"] for d in self.devices if d not in placed]
         if missing:
