@@ -160,20 +160,16 @@ class Builder(Block):
         self.block_right = max(d.bounds()[2] for d in self.devices)
 
     def collect_pins(self):
-        # Gates to one channel and stubs to the other
-        for row in (self.row_sink, self.row_n, self.row_p):
+        # Gates to one channel and stubs to the other; a mirrored finger faces down with its gate
+        for row, below, above in ((self.row_sink, self.bottom, self.lower), (self.row_n, self.lower, self.gate),
+                                  (self.row_p, self.gate, self.top)):
             for device in row:
                 geometry = device.geometry
-                if row is self.row_sink:
-                    gate_channel, stub_channel = self.lower, self.bottom
-                elif row is self.row_n:
-                    gate_channel, stub_channel = (self.lower, self.gate) if device.mirror else (self.gate, self.lower)
-                else:
-                    gate_channel, stub_channel = (self.gate, self.top) if device.mirror else (self.top, self.gate)
+                gate_channel, stub_channel = (below, above) if device.mirror else (above, below)
                 pins = [(gate_channel, device.transistor["g"], geometry.gate)]
                 pins += list(zip((stub_channel, stub_channel), (device.left_net, device.right_net), geometry.stubs))
                 for channel, net, box in pins:
-                    from_above = channel.y_rank < self.row_rank(row)
+                    from_above = channel is below
                     start = (lambda d, y: lambda: d.to_y(y))(device, box.center().y)
                     channel.pins.append(Pin(net, device.x + box.center().x, from_above, start))
 
@@ -181,9 +177,6 @@ class Builder(Block):
         self.add_ring_ties(self.row_sink, self.bottom, "vss")
         self.add_ring_ties(sorted(self.row_n, key=lambda d: d.x), self.lower, "vss")
         self.add_ring_ties(sorted(self.row_p, key=lambda d: d.x), self.top, "vdd")
-
-    def row_rank(self, row):
-        return {id(self.row_sink): 1, id(self.row_n): 3, id(self.row_p): 5}[id(row)]
 
     def place_parts(self):
         # Turn the resistor on its side right of the sink row, its top ring on the lower channel
@@ -274,8 +267,6 @@ class Builder(Block):
         self.arrange()
         self.place()
         self.place_parts()
-        for channel, rank in zip(self.channels, (0, 2, 4, 6)):
-            channel.y_rank = rank
         self.collect_pins()
         self.choose_trunks()
         self.stack()

@@ -1,14 +1,21 @@
 """Tool runs shared by the comparison tests."""
 
+import math
+import re
 import shlex
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 from karsum.characterise import library as kit_library
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# A figure printed by a deck's echo, one name and value a line
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
 def tool(name):
@@ -30,6 +37,23 @@ def ngspice(deck, folder):
     (folder / "ngspice.log").write_text(log)
     assert result.returncode == 0, f"ngspice exited with {result.returncode} on {deck}:\n{log[-3000:]}"
     return log
+
+
+def figures_of(log, pattern=FIGURE):
+    """Every printed figure of a log by name; an unparsed or infinite value fails the test."""
+    figures = {}
+    for line in log.splitlines():
+        match = pattern.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            pytest.fail(f"unparsed figure line: {line!r}")
+        if not math.isfinite(value):
+            pytest.fail(f"figure line without a finite value: {line!r}")
+        figures[match.group(1)] = value
+    return figures
 
 
 def size_and_netlist(folder, design, cell, ports):

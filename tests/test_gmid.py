@@ -10,7 +10,7 @@ from karsum import gmid_sweep
 from karsum.characterise import CORNERS, library as kit_library
 from karsum.gmid import (NFET_TABLE, PFET_TABLE, SWITCH_TABLE, GmidTable, GmidTableError, SwitchTable,
                          SwitchTableError)
-from simulation import ngspice, tool
+from simulation import FIGURE, figures_of, ngspice, tool
 
 CASES = Path(__file__).resolve().parent / "cases"
 CORNER_NAMES = sorted(name for name, _, _ in CORNERS)
@@ -18,7 +18,6 @@ OPERATING_POINT_TOLERANCE = 0.02
 CAPACITANCE_TOLERANCE = 0.05
 RON_TOLERANCE = 0.02
 FREQUENCY = 1e6
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 NGSPICE_ERROR = re.compile(r"\berror\b|\bfatal\b|singular matrix|timestep too small|aborted|no convergence",
                            re.IGNORECASE)
 
@@ -89,15 +88,7 @@ def clean_figures(deck, folder):
     log = ngspice(deck, folder)
     errors = [line for line in log.splitlines() if NGSPICE_ERROR.search(line) and not FIGURE.match(line)]
     assert not errors, "ngspice reported errors:\n" + "\n".join(errors)
-    figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pytest.fail(f"unparsed figure line: {line}")
-    return figures
+    return figures_of(log)
 
 
 def process_of(corner):

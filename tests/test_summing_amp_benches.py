@@ -13,7 +13,7 @@ import pytest
 from karsum import summing_amp
 from karsum.characterise import CORNERS
 from karsum.description import load_description
-from simulation import ngspice as simulation_ngspice, run, size_and_netlist, tool
+from simulation import figures_of as shared_figures_of, ngspice as simulation_ngspice, run, size_and_netlist, tool
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -57,19 +57,7 @@ def ngspice(deck, folder):
 # Figures and their checks
 
 def figures_of(log):
-    figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            pytest.fail(f"unparsed figure line: {line!r}")
-        if not math.isfinite(value):
-            pytest.fail(f"figure line without a finite value: {line!r}")
-        figures[match.group(1)] = value
-    return figures
+    return shared_figures_of(log, FIGURE)
 
 
 def figure(figures, name):

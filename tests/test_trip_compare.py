@@ -10,7 +10,7 @@ import pytest
 from karsum import carry_detector, equations
 from karsum.characterise import CORNERS
 from karsum.description import load_description
-from simulation import ngspice, size_and_netlist
+from simulation import FIGURE, figures_of, ngspice, size_and_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "sd4_digit.yaml"
@@ -26,7 +26,6 @@ TAU_RATIO_RANGE = (0.6, 1.05)
 
 # Bench bracket ends: (side, net, Z where the carry is 0, Z where it is 1)
 BRACKETS = [("high", "carry_out_a", 1, 2), ("low", "carry_out_b", -2, -1)]
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 MEASURE = re.compile(r"^(carry_lo|carry_hi)\s+=\s+(\S+)")
 NGSPICE_ERROR = re.compile(r"\berror\b|timestep too small|aborted", re.IGNORECASE)
 BRACKET_ERROR = re.compile(r"^Error: carry_out_\w+ reads .* outside the bracket")
@@ -36,18 +35,6 @@ def ngspice_errors(log, allowed=None):
     return [line for line in log.splitlines()
             if NGSPICE_ERROR.search(line) and not FIGURE.match(line)
             and not (allowed and allowed.match(line))]
-
-
-def figures_of(log):
-    figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pytest.fail(f"unparsed figure line: {line}")
-    return figures
 
 
 def clean_figures(deck, folder):
