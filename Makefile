@@ -5,8 +5,8 @@ KARSUM = $(PYTHON) -m karsum
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DESIGN = designs/sd4_digit.yaml
-CELLS = carry_detector summing_amp
-DRAWN = carry_detector summing_amp
+CELLS = carry_detector summing_amp summing_array
+DRAWN = carry_detector summing_amp summing_array
 
 SIZED = $(CELLS:%=build/sized/%.json)
 SCHEMATICS = $(CELLS:%=build/xschem/%.sch)
@@ -37,7 +37,7 @@ build/netlist/%.spice: build/xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 # device cells from the kit's generators, then each cell's own placement and wiring
-build/gds/%.gds: build/sized/%.json layout/devices.tcl layout/placement.py layout/%.py
+build/gds/%.gds: build/sized/%.json layout/devices.tcl layout/placement.py karsum/arrays.py layout/%.py
 	@mkdir -p build/layout/$*/devices build/gds
 	KARSUM_SIZED=$< KARSUM_DEVICES=build/layout/$*/devices \
 		magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl </dev/null
@@ -48,14 +48,24 @@ views: sized
 	cp $(CELLS:%=build/xschem/%.sym) views/
 	cp $(CELLS:%=build/reports/%_sizing.md) doc/reports/
 
-pytest: all
+# extracted capacitor array, which the gain test reads, from signoff's own extraction
+build/extracted/summing_array.spice: build/gds/summing_array.gds build/netlist/summing_array.spice
+	signoff extract signoff/sd4_digit.toml summing_array
+	@test -s $@ || { echo "signoff extract wrote no netlist for summing_array"; exit 1; }
+
+pytest: all build/extracted/summing_array.spice
 	$(PYTHON) -m pytest -q tests
 
-# the project's own layout checks of the guard ring and the floating-gate shield
+# the project's own layout checks of the guard ring, the floating-gate shield and the arrays
 checks: layout
 	$(PYTHON) -m karsum.layout_check guard-ring build/gds/summing_amp.gds --inputs fg_plus fg_minus
 	$(PYTHON) -m karsum.layout_check shield build/gds/summing_amp.gds --floating fg_plus fg_minus
 	$(PYTHON) -m karsum.layout_check shield build/gds/carry_detector.gds --floating fg_a fg_b
+	$(PYTHON) -m karsum.layout_check shield build/gds/summing_array.gds --floating fg_plus fg_minus
+	$(PYTHON) -m karsum.layout_check common-centroid build/gds/summing_array.gds
+	$(PYTHON) -m karsum.layout_check common-centroid build/gds/carry_detector.gds
+	$(PYTHON) -m karsum.layout_check dummies build/gds/summing_array.gds
+	$(PYTHON) -m karsum.layout_check dummies build/gds/carry_detector.gds
 
 # the verdict is judged after the open items are printed
 signoff: all

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import carry_detector, summing_amp, xschem
+from . import carry_detector, summing_amp, summing_array, xschem
 from .description import load_description
 from .errors import KarsumError
 
@@ -15,17 +15,24 @@ def size_command(args):
     description = load_description(args.description)
     out = Path(args.out)
     outputs = {}
-    for module in (carry_detector, summing_amp):
-        sizing = module.size(description)
+    detector = carry_detector.size(description)
+    amplifier = summing_amp.size(description)
+    array = summing_array.size(description, amplifier)
+    reports = [
+        (detector, carry_detector.report(detector, description, GENERATOR)),
+        (amplifier, summing_amp.report(amplifier, description, GENERATOR)),
+        (array, summing_array.report(array, description, GENERATOR, detector, amplifier)),
+    ]
+    for sizing, report in reports:
         cell = sizing.circuit.cell
         outputs.update({
             out / "sized" / f"{cell}.json": sizing.circuit.to_json(GENERATOR),
             out / "xschem" / f"{cell}.sch": xschem.schematic(sizing.circuit, GENERATOR),
             out / "xschem" / f"{cell}.sym": xschem.symbol(sizing.circuit, GENERATOR),
-            out / "reports" / f"{cell}_sizing.md": module.report(sizing, description, GENERATOR),
+            out / "reports" / f"{cell}_sizing.md": report,
         })
-        if module is summing_amp:
-            outputs[out / "benches" / f"{cell}_network.spice"] = summing_amp.network(sizing, description, GENERATOR)
+    outputs[out / "benches" / "summing_amp_network.spice"] = summing_amp.network(amplifier, array.circuit,
+                                                                               GENERATOR)
 
     # write only once everything is sized
     for path, text in outputs.items():

@@ -1,7 +1,9 @@
-"""Guard-ring and shield layout checks."""
+"""Capacitor-array, guard-ring and shield layout checks."""
 
 import argparse
 import sys
+from collections import Counter
+from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as db
@@ -53,6 +55,10 @@ ROUTING = ["poly", "li", "met1", "met2", "met3", "met4"]
 CLUSTER_GROWTH = 2.0
 GATE_REACH = 1.0
 TERMINAL_MARGIN = 0.2
+
+# Common-centroid limits in unit pitches
+GROUP_REACH = Fraction(1, 4)
+SINGLE_REACH = Fraction(3, 2)
 
 
 class CheckError(Exception):
@@ -397,6 +403,278 @@ def shield(extraction, floating, ground):
     return notes, findings
 
 
+# Capacitor arrays
+
+def um(value, dbu):
+    return "%.3f" % (float(value) * dbu)
+
+
+def position_text(position, dbu):
+    return "(%s, %s)" % (um(position[0], dbu), um(position[1], dbu))
+
+
+class Unit:
+    # One MIM unit and the nets of its plates
+
+    def __init__(self, polygon):
+        self.polygon = polygon
+        self.box = polygon.bbox()
+        centre = self.box.center()
+        self.position = (centre.x, centre.y)
+        self.tops = []
+        self.bottoms = []
+
+
+def unit_key(box):
+    return (box.left, box.bottom, box.right, box.top)
+
+
+class Plates:
+    # Net names and keys of unit plates, with labelled nets grouped by name and others by identity
+
+    def __init__(self, extraction, ground):
+        # Fail early on a ground net without a label
+        extraction.nets_named(ground)
+        self.extraction = extraction
+        self.ground_name = ground
+
+    def key(self, net):
+        names = self.extraction.net_names(net)
+        return tuple(sorted(names)) if names else net.cluster_id
+
+    def title(self, net):
+        return self.title_of_key(self.key(net))
+
+    def top(self, unit):
+        return self.key(unit.tops[0])
+
+    def bottom(self, unit):
+        return self.key(unit.bottoms[0]) if len(unit.bottoms) == 1 else None
+
+    def bottom_title(self, unit):
+        if not unit.bottoms:
+            return "no met3"
+        return " and ".join(self.title(net) for net in unit.bottoms)
+
+    def is_dummy(self, unit):
+        # Both plates must be on the ground net alone, so that a short to another labelled net is no dummy
+        plates = unit.tops + unit.bottoms
+        return len(unit.bottoms) == 1 and all(self.extraction.net_names(net) == {self.ground_name} for net in plates)
+
+    def group_title(self, key):
+        top, bottom = key
+        return "%s/%s" % (self.title_of_key(top), self.title_of_key(bottom))
+
+    def title_of_key(self, key):
+        return ",".join(key) if isinstance(key, tuple) else "unlabelled net %d" % key
+
+
+class Array:
+    # Units clustered into one array, on a grid of equal centre x and y
+
+    def __init__(self, units, dbu):
+        self.units = sorted(units, key=lambda unit: (unit.position[1], unit.position[0]))
+        self.at = {unit.position: unit for unit in self.units}
+        self.columns = sorted({unit.position[0] for unit in units})
+        self.rows = sorted({unit.position[1] for unit in units})
+        self.centre = (Fraction(self.columns[0] + self.columns[-1], 2), Fraction(self.rows[0] + self.rows[-1], 2))
+        self.name = "array at %s um" % position_text(self.centre, dbu)
+        self.problems = []
+        self.pitch_x = self.pitch(self.columns, "x", dbu)
+        self.pitch_y = self.pitch(self.rows, "y", dbu)
+
+    def pitch(self, centres, axis, dbu):
+        # Require equal spacing, so that a unit off the grid is never taken for a finer pitch
+        if len(centres) < 2:
+            self.problems.append("%s: one unit centre along %s, so no pitch" % (self.name, axis))
+            return None
+        spacings = {second - first for first, second in zip(centres, centres[1:])}
+        if len(spacings) > 1:
+            self.problems.append("%s: unit centres %s = %s um are not on a regular grid"
+                                 % (self.name, axis, ", ".join(um(centre, dbu) for centre in centres)))
+            return None
+        return spacings.pop()
+
+    def regular(self):
+        return not self.problems
+
+    def positions(self):
+        return [(x, y) for y in range(self.rows[0], self.rows[-1] + 1, self.pitch_y)
+                for x in range(self.columns[0], self.columns[-1] + 1, self.pitch_x)]
+
+    def edge(self, position):
+        x, y = position
+        return x in (self.columns[0], self.columns[-1]) or y in (self.rows[0], self.rows[-1])
+
+    def mirror(self, position):
+        return (self.columns[0] + self.columns[-1] - position[0], self.rows[0] + self.rows[-1] - position[1])
+
+    def in_pitches(self, offset):
+        return (offset[0] / self.pitch_x, offset[1] / self.pitch_y)
+
+    def grid_text(self, dbu):
+        if not self.regular():
+            return "%d units not on a regular grid" % len(self.units)
+        columns = (self.columns[-1] - self.columns[0]) // self.pitch_x + 1
+        rows = (self.rows[-1] - self.rows[0]) // self.pitch_y + 1
+        return "%d x %d grid at %s x %s um pitch" % (columns, rows, um(self.pitch_x, dbu), um(self.pitch_y, dbu))
+
+
+def mim_units(extraction, notes):
+    dbu = extraction.dbu
+    plates = list(extraction.flat("capm").merged().each())
+    if not plates:
+        raise CheckError("cell %s has no MIM top plate (capm 89/44)" % extraction.cell.name)
+
+    # Take the most common plate size as the unit, the smaller plate on a tie
+    sizes = Counter((plate.bbox().width(), plate.bbox().height()) for plate in plates)
+    size = min(sizes, key=lambda s: (-sizes[s], s[0] * s[1], s))
+    units = [Unit(plate) for plate in plates if (plate.bbox().width(), plate.bbox().height()) == size]
+    notes.append("%d MIM units of %s x %s um" % (len(units), um(size[0], dbu), um(size[1], dbu)))
+    others = [plate.bbox() for plate in plates if (plate.bbox().width(), plate.bbox().height()) != size]
+    notes.append("%d capm plates of other sizes left out%s"
+                 % (len(others), "".join(", %s x %s um at %s" % (um(box.width(), dbu), um(box.height(), dbu),
+                                                                   point_text(box.center(), dbu))
+                                         for box in sorted(others, key=unit_key))))
+
+    # Find the nets of each unit's plates
+    region = db.Region([unit.polygon for unit in units])
+    by_box = {unit_key(unit.box): unit for unit in units}
+    for net in extraction.circuit.each_net():
+        for layer, attribute in (("capm", "tops"), ("met3", "bottoms")):
+            shapes = extraction.shapes(net, layer)
+            if shapes.is_empty():
+                continue
+            for polygon in region.overlapping(shapes).each():
+                getattr(by_box[unit_key(polygon.bbox())], attribute).append(net)
+    for unit in units:
+        if len(unit.tops) != 1:
+            raise CheckError("MIM unit at %s um has %d top-plate nets" % (position_text(unit.position, dbu),
+                                                                        len(unit.tops)))
+    return units
+
+
+def capacitor_arrays(extraction, ground, notes):
+    # Cluster units whose grown plates merge
+    units = mim_units(extraction, notes)
+    plates = Plates(extraction, ground)
+    region = db.Region([unit.polygon for unit in units])
+    by_box = {unit_key(unit.box): unit for unit in units}
+    arrays = []
+    for cluster in region.sized(extraction.to_dbu(CLUSTER_GROWTH)).merged().each():
+        members = [by_box[unit_key(polygon.bbox())] for polygon in region.interacting(db.Region(cluster)).each()]
+        arrays.append(Array(members, extraction.dbu))
+    arrays.sort(key=lambda array: (array.columns[0], array.rows[0]))
+    return plates, arrays
+
+
+def groups_of(array, plates):
+    groups = {}
+    for unit in array.units:
+        if not plates.is_dummy(unit) and plates.bottom(unit) is not None:
+            groups.setdefault((plates.top(unit), plates.bottom(unit)), []).append(unit)
+    return groups
+
+
+def array_note(array, plates, dbu):
+    dummies = sum(1 for unit in array.units if plates.is_dummy(unit))
+    groups = groups_of(array, plates)
+    listed = ", ".join("%d %s" % (len(members), plates.group_title(key))
+                       for key, members in sorted(groups.items(), key=lambda item: plates.group_title(item[0])))
+    return "%s: %s, %d dummies, groups %s" % (array.name, array.grid_text(dbu), dummies, listed or "none")
+
+
+def array_check(extraction, ground, judge):
+    notes = []
+    plates, arrays = capacitor_arrays(extraction, ground, notes)
+    findings = []
+    for array in arrays:
+        notes.append(array_note(array, plates, extraction.dbu))
+        findings += array.problems
+        if array.regular():
+            findings += judge(array, plates, extraction.dbu)
+    return notes, findings
+
+
+def judge_dummies(array, plates, dbu):
+    findings = []
+    for position in array.positions():
+        if not array.edge(position):
+            continue
+        unit = array.at.get(position)
+        if unit is None:
+            findings.append("missing dummy at %s um" % position_text(position, dbu))
+        elif not plates.is_dummy(unit):
+            findings.append("edge unit at %s has plates on %s and %s, not %s"
+                            % (position_text(position, dbu), plates.title(unit.tops[0]),
+                               plates.bottom_title(unit), plates.ground_name))
+    return findings
+
+
+def judge_centroid(array, plates, dbu):
+    findings = []
+    for unit in array.units:
+        if not plates.is_dummy(unit) and plates.bottom(unit) is None:
+            findings.append("%s: unit at %s um has %s under its plate, so it belongs to no group"
+                            % (array.name, position_text(unit.position, dbu),
+                               "no met3" if not unit.bottoms else "met3 of %d nets" % len(unit.bottoms)))
+    groups = groups_of(array, plates)
+    group_of = {unit.position: key for key, members in groups.items() for unit in members}
+    limits = (GROUP_REACH * array.pitch_x, GROUP_REACH * array.pitch_y)
+    for key, members in sorted(groups.items(), key=lambda item: plates.group_title(item[0])):
+        title = plates.group_title(key)
+
+        # Judge a group's centroid
+        if len(members) > 1:
+            centroid = [Fraction(sum(unit.position[axis] for unit in members), len(members)) for axis in (0, 1)]
+            offset = (centroid[0] - array.centre[0], centroid[1] - array.centre[1])
+            axes = [name for name, value, limit in zip("xy", offset, limits) if abs(value) > limit]
+            if axes:
+                findings.append("%s: group %s of %d units has its centroid %s um off the centre, "
+                                "(%.2f, %.2f) pitches, more than a quarter pitch along %s"
+                                % (array.name, title, len(members), position_text(offset, dbu),
+                                   *array.in_pitches(offset), " and ".join(axes)))
+            continue
+
+        # Judge a single's place and its partner
+        unit = members[0]
+        offset = (unit.position[0] - array.centre[0], unit.position[1] - array.centre[1])
+        pitches = array.in_pitches(offset)
+        axes = [name for name, value in zip("xy", pitches) if abs(value) > SINGLE_REACH]
+        if axes:
+            findings.append("%s: single %s at %s um is (%.2f, %.2f) pitches from the centre, "
+                            "more than 1.5 along %s" % (array.name, title, position_text(unit.position, dbu),
+                                                       *pitches, " and ".join(axes)))
+        mirror = array.mirror(unit.position)
+        partner = array.at.get(mirror)
+        if partner is unit:
+            continue
+        if partner is None:
+            held = "is empty"
+        elif plates.is_dummy(partner):
+            held = "holds a dummy"
+        elif mirror not in group_of:
+            held = "holds a unit of no group"
+        elif len(groups[group_of[mirror]]) > 1:
+            held = "holds a unit of group %s (%d units)" % (plates.group_title(group_of[mirror]),
+                                                           len(groups[group_of[mirror]]))
+        elif group_of[mirror][0] != key[0]:
+            held = "holds single %s on another top-plate net" % plates.group_title(group_of[mirror])
+        else:
+            continue
+        findings.append("%s: single %s at %s um has no partner, its mirror at %s um %s"
+                        % (array.name, title, position_text(unit.position, dbu), position_text(mirror, dbu), held))
+    return findings
+
+
+def common_centroid(extraction, ground):
+    return array_check(extraction, ground, judge_centroid)
+
+
+def dummy_edges(extraction, ground):
+    return array_check(extraction, ground, judge_dummies)
+
+
 # Command line
 
 class UsageError(Exception):
@@ -412,7 +690,8 @@ class Parser(argparse.ArgumentParser):
 
 def parser():
     main_parser = Parser(prog="python3 -m karsum.layout_check",
-                         description="Guard-ring and shield checks of a GDS, traced from its labelled ports.")
+                         description="Capacitor-array, guard-ring and shield checks of a GDS, "
+                                     "traced from its labelled ports.")
     checks = main_parser.add_subparsers(dest="check", required=True, parser_class=Parser)
     ring = checks.add_parser("guard-ring", help="substrate ring around the input pair")
     ring.add_argument("gds")
@@ -424,16 +703,29 @@ def parser():
     cover.add_argument("--cell")
     cover.add_argument("--floating", nargs="+", required=True)
     cover.add_argument("--ground", default="vss")
+    centroid = checks.add_parser("common-centroid", help="group centroids and single partners in capacitor arrays")
+    centroid.add_argument("gds")
+    centroid.add_argument("--cell")
+    centroid.add_argument("--ground", default="vss")
+    ring_of_dummies = checks.add_parser("dummies", help="dummy units on every capacitor array edge")
+    ring_of_dummies.add_argument("gds")
+    ring_of_dummies.add_argument("--cell")
+    ring_of_dummies.add_argument("--ground", default="vss")
     return main_parser
+
+
+CHECKS = {
+    "guard-ring": lambda extraction, arguments: guard_ring(extraction, arguments.inputs, arguments.ground),
+    "shield": lambda extraction, arguments: shield(extraction, arguments.floating, arguments.ground),
+    "common-centroid": lambda extraction, arguments: common_centroid(extraction, arguments.ground),
+    "dummies": lambda extraction, arguments: dummy_edges(extraction, arguments.ground),
+}
 
 
 def run(arguments):
     layout, top = load_top(arguments.gds, arguments.cell)
     extraction = Extraction(layout, top)
-    if arguments.check == "guard-ring":
-        notes, findings = guard_ring(extraction, arguments.inputs, arguments.ground)
-    else:
-        notes, findings = shield(extraction, arguments.floating, arguments.ground)
+    notes, findings = CHECKS[arguments.check](extraction, arguments)
     return top.name, notes, findings
 
 
@@ -455,7 +747,7 @@ def main(argv=None):
         arguments = parser().parse_args(argv)
     except UsageError as problem:
         parser().print_usage(sys.stderr)
-        check = argv[0] if argv and argv[0] in ("guard-ring", "shield") else "usage"
+        check = argv[0] if argv and argv[0] in CHECKS else "usage"
         return report(check, "-", [], ["error: %s" % problem])
 
     # Any failure to run is a finding, never a pass

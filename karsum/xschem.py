@@ -45,7 +45,7 @@ def schematic(circuit, generator):
                 labels += 1
 
     # capacitors and resistors in a row below
-    base = (max(len(devices) for devices in groups.values()) + 1) * ROW
+    base = (max((len(devices) for devices in groups.values()), default=0) + 1) * ROW
     placed = []
     for device in circuit.capacitors:
         w, l = (circuit.unit_capacitor["w"], circuit.unit_capacitor["l"]) if device.is_unit else (device.w, device.l)

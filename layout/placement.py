@@ -8,6 +8,9 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir))
+from karsum.arrays import PatternError, centroid_pattern, choose_grid, fill_pattern, split_pattern  # noqa: E402
+
 # Layers
 NWELL = (64, 20)
 DIFF = (65, 20)
@@ -367,62 +370,6 @@ def column_nets(column):
     return nets
 
 
-
-
-def choose_grid(count):
-    # Odd rows and columns, few spare cells, about as wide as tall in um
-    best = None
-    for rows in range(1, count + 1, 2):
-        columns = math.ceil(count / rows)
-        columns += 1 - columns % 2
-        if columns < rows:
-            break
-        cost = (rows * columns - count + 0.5 * abs(columns - 2.3 * rows), rows)
-        if best is None or cost < best[0]:
-            best = (cost, rows, columns)
-    return best[1], best[2]
-
-
-def centroid_pattern(groups, rows, columns):
-    # Give odd groups the cells nearest the centre and the rest mirrored pairs
-    pattern = {}
-    centre = (rows // 2, columns // 2)
-
-    def mirror(cell):
-        return rows - 1 - cell[0], columns - 1 - cell[1]
-
-    remaining = dict(groups)
-    odd = sorted((name for name in remaining if remaining[name] % 2), key=lambda n: (remaining[n], n))
-    cells = [(r, c) for r in range(rows) for c in range(columns)]
-    near = sorted(cells, key=lambda cell: (1.5 * abs(cell[0] - centre[0]) + abs(cell[1] - centre[1]), cell))
-    for name in odd:
-        cell = near.pop(0)
-        if mirror(cell) in near:
-            near.remove(mirror(cell))
-        pattern[cell] = name
-        remaining[name] -= 1
-    half = [cell for cell in cells if cell not in pattern and cell < mirror(cell) and mirror(cell) not in pattern]
-    wanted = {name: count // 2 for name, count in remaining.items() if count}
-    spare = len(half) - sum(wanted.values())
-    if spare < 0:
-        raise LayoutError("no common-centroid pattern fits %d x %d cells" % (rows, columns))
-    corners = sorted(half, key=lambda cell: -(abs(cell[0] - centre[0]) + abs(cell[1] - centre[1])))
-    for cell in corners[:spare]:
-        half.remove(cell)
-    given = {name: 0 for name in wanted}
-    nearest = sorted(half, key=lambda cell: (abs(cell[0] - centre[0]) + abs(cell[1] - centre[1]), cell))
-    for name in sorted((n for n in wanted if wanted[n] <= 2 < len(half)), key=lambda n: (wanted[n], n)):
-        for cell in nearest[:wanted[name]]:
-            pattern[cell] = pattern[mirror(cell)] = name
-            half.remove(cell)
-            nearest.remove(cell)
-        given[name] = wanted[name]
-    for cell in half:
-        name = max((n for n in wanted if given[n] < wanted[n]),
-                   key=lambda n: ((wanted[n] - given[n]) / wanted[n], n))
-        given[name] += 1
-        pattern[cell] = pattern[mirror(cell)] = name
-    return pattern
 
 
 class Array:
@@ -879,6 +826,8 @@ def run(builder_class, description):
     print("place: %s is %.2f um x %.2f um, %.0f um2" % (circuit["cell"], box.width(), box.height(), box.area()))
     folder = os.path.dirname(os.path.abspath(arguments.output))
     os.makedirs(folder, exist_ok=True)
-    builder.layout.write(arguments.output)
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    builder.layout.write(arguments.output, options)
     print("place: wrote %s" % arguments.output)
     return 0

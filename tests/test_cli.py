@@ -19,6 +19,8 @@ VIEWS = [f"sized/{CELL}.json", f"xschem/{CELL}.sch", f"xschem/{CELL}.sym", f"rep
 AMPLIFIER = "summing_amp"
 AMPLIFIER_VIEWS = [f"sized/{AMPLIFIER}.json", f"xschem/{AMPLIFIER}.sch", f"xschem/{AMPLIFIER}.sym",
                    f"reports/{AMPLIFIER}_sizing.md", f"benches/{AMPLIFIER}_network.spice"]
+ARRAY = "summing_array"
+ARRAY_VIEWS = [f"sized/{ARRAY}.json", f"xschem/{ARRAY}.sch", f"xschem/{ARRAY}.sym", f"reports/{ARRAY}_sizing.md"]
 
 
 def karsum(*arguments):
@@ -82,8 +84,8 @@ def test_design_writes_every_view(tmp_path, design, ct_units, cx_units):
     result = karsum("size", DESIGNS / f"{design}.yaml", "--out", out)
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
-    assert written(out) == sorted(["benches", "reports", "sized", "xschem"] + VIEWS + AMPLIFIER_VIEWS)
-    for view in VIEWS + AMPLIFIER_VIEWS:
+    assert written(out) == sorted(["benches", "reports", "sized", "xschem"] + VIEWS + AMPLIFIER_VIEWS + ARRAY_VIEWS)
+    for view in VIEWS + AMPLIFIER_VIEWS + ARRAY_VIEWS:
         assert (out / view).stat().st_size > 0, f"{view} is empty"
         assert f"karsum: wrote {out / view}" in result.stdout
 
@@ -103,3 +105,5 @@ def test_design_writes_every_view(tmp_path, design, ct_units, cx_units):
     assert f"Carry detector sizing for {design}" in report
     report = (out / AMPLIFIER_VIEWS[3]).read_text()
     assert f"Summing amplifier sizing for {design}" in report
+    report = (out / ARRAY_VIEWS[3]).read_text()
+    assert f"Summing capacitor array for {design}" in report

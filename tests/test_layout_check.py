@@ -1,4 +1,4 @@
-"""Guard-ring and shield layout checks."""
+"""Capacitor-array, guard-ring and shield layout checks."""
 
 import re
 import subprocess
@@ -26,11 +26,14 @@ LI = (67, 20)
 MCON = (67, 44)
 MET1 = (68, 20)
 MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
 MET4 = (71, 20)
 CAPM = (89, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
-LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET4: (71, 5)}
+LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 # Sketched fingers and rings, in um
 FINGER_WIDTH = 2.0
@@ -611,6 +614,323 @@ def test_shield_unknown_net_fails(tmp_path):
     assert_fail(status, lines, "net fg_none has no label")
 
 
+# Capacitor arrays on sketches
+
+UNIT_PITCH_X = 5.0
+UNIT_PITCH_Y = 4.0
+UNIT_SIDE = 2.0
+DUMMY = "vss:vss"
+
+# Rows of active cells, top row first: a bottom-plate net on top plate fg, top:bottom, or - for an empty cell
+CENTRED = ["a b d b a",
+           "b a s a b",
+           "a b e b a"]
+CROSSED = ["a b b a",
+           "b a a b",
+           "a b b a"]
+SIDE_BY_SIDE = ["a a b b",
+                "a a b b",
+                "a a b b"]
+
+
+def transposed(rows):
+    cells = [row.split() for row in rows]
+    return [" ".join(column) for column in zip(*cells)]
+
+
+def array_cells(rows, ring=True):
+    # Map (column, row) from the bottom left to top:bottom, with the active cells inside a ring of dummies
+    cells = [row.split() for row in rows]
+    columns, height = len(cells[0]), len(cells)
+    grid = {}
+    for row, names in enumerate(cells):
+        for column, name in enumerate(names):
+            if name != "-":
+                grid[(column + 1, height - row)] = name if ":" in name else "fg:" + name
+    if ring:
+        for column in range(columns + 2):
+            for row in range(height + 2):
+                if column in (0, columns + 1) or row in (0, height + 1):
+                    grid[(column, row)] = DUMMY
+    return grid
+
+
+def mim_unit(sketch, x, y, nets, side=UNIT_SIDE):
+    # Draw one unit, its top plate labelled on met4 and its bottom plate on met3 (an empty name stays unlabelled)
+    top, bottom = nets.split(":")
+    half = side / 2
+    sketch.box(MET3, x - half - 0.5, y - half - 0.5, x + half + 0.5, y + half + 0.5)
+    sketch.box(CAPM, x - half, y - half, x + half, y + half)
+    sketch.box(VIA3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    sketch.box(MET4, x - half + 0.2, y - half + 0.2, x + half - 0.2, y + half - 0.2)
+    if top:
+        sketch.label(MET4, top, x, y)
+    if bottom:
+        sketch.label(MET3, bottom, x + half + 0.25, y)
+
+
+def draw_array(sketch, grid, x0=0.0, y0=0.0):
+    for (column, row), nets in grid.items():
+        mim_unit(sketch, x0 + column * UNIT_PITCH_X, y0 + row * UNIT_PITCH_Y, nets)
+
+
+def array_sketch(rows, ring=True, change=None):
+    sketch = Sketch("array")
+    grid = array_cells(rows, ring)
+    if change:
+        grid.update(change)
+        grid = {cell: nets for cell, nets in grid.items() if nets is not None}
+    draw_array(sketch, grid)
+    return sketch
+
+
+def array_check(kind, sketch, path, *options):
+    return check(kind, sketch.write(path), *options)
+
+
+@pytest.mark.parametrize("kind", ["common-centroid", "dummies"])
+def test_array_sketch_passes(tmp_path, kind):
+    # Array of 5 x 3 active units in a ring of 20 dummies, centred at (3, 2) pitches
+    status, lines = array_check(kind, array_sketch(CENTRED), tmp_path / "centred.gds")
+    assert_pass(status, lines)
+    assert f"{kind}: 35 MIM units of 2.000 x 2.000 um" in lines
+    assert f"{kind}: array at (15.000, 8.000) um: 7 x 5 grid at 5.000 x 4.000 um pitch, 20 dummies, " \
+           "groups 6 fg/a, 6 fg/b, 1 fg/d, 1 fg/e, 1 fg/s" in lines
+
+
+@pytest.mark.parametrize("axis", ["x", "y"])
+def test_common_centroid_group_one_pitch_off_fails(tmp_path, axis):
+    # Groups a and b swap half their bottom plates, so each centroid moves one pitch
+    status, lines = array_check("common-centroid", array_sketch(CROSSED), tmp_path / "crossed.gds")
+    assert_pass(status, lines)
+    rows = SIDE_BY_SIDE if axis == "x" else transposed(SIDE_BY_SIDE)
+    status, lines = array_check("common-centroid", array_sketch(rows), tmp_path / "moved.gds")
+    if axis == "x":
+        expected = [("a", "(-5.000, 0.000)", "(-1.00, 0.00)"), ("b", "(5.000, 0.000)", "(1.00, 0.00)")]
+    else:
+        expected = [("a", "(0.000, 4.000)", "(0.00, 1.00)"), ("b", "(0.000, -4.000)", "(0.00, -1.00)")]
+    findings = assert_fail(status, lines, *(f"group fg/{group} of 6 units has its centroid {offset} um off the "
+                                            f"centre, {pitches} pitches, more than a quarter pitch along {axis}"
+                                            for group, offset, pitches in expected))
+    assert len(findings) == 2
+
+
+# Group of 25 on 9 x 3 cells with two cells empty in the middle row, giving a centroid of 6/25 or 7/25 pitch,
+# and a group of four whose centroid is exactly a quarter pitch off
+NEAR_QUARTER = {"pass": ["a a a a a a a a a", "- a - a a a a a a", "a a a a a a a a a"],
+                "fail": ["a a a a a a a a a", "- - a a a a a a a", "a a a a a a a a a"],
+                "exact": ["- - a", "a a -", "- - a"]}
+
+
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("case", ["pass", "exact", "fail"])
+def test_common_centroid_quarter_pitch_limit(tmp_path, case, axis):
+    rows = NEAR_QUARTER[case] if axis == "x" else transposed(NEAR_QUARTER[case])
+    status, lines = array_check("common-centroid", array_sketch(rows), tmp_path / "quarter.gds")
+    if case != "fail":
+        assert_pass(status, lines)
+        return
+    offset = "(1.400, 0.000)" if axis == "x" else "(0.000, -1.120)"
+    pitches = "(0.28, 0.00)" if axis == "x" else "(0.00, -0.28)"
+    findings = assert_fail(status, lines, f"group fg/a of 25 units has its centroid {offset} um off the centre, "
+                                          f"{pitches} pitches, more than a quarter pitch along {axis}")
+    assert len(findings) == 1
+
+
+# Singles d and e mirrored through the centre, 1.5 pitches out on four columns or 2 pitches out on five
+SINGLE_REACH = {"pass": ["- - - -", "e - - d", "- - - -"],
+                "fail": ["- - - - -", "e - - - d", "- - - - -"]}
+
+
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("case", ["pass", "fail"])
+def test_common_centroid_single_reach_limit(tmp_path, case, axis):
+    rows = SINGLE_REACH[case] if axis == "x" else transposed(SINGLE_REACH[case])
+    status, lines = array_check("common-centroid", array_sketch(rows), tmp_path / "reach.gds")
+    if case == "pass":
+        assert_pass(status, lines)
+        return
+    pitches = {"x": ("(2.00, 0.00)", "(-2.00, 0.00)"), "y": ("(0.00, -2.00)", "(0.00, 2.00)")}[axis]
+    findings = assert_fail(status, lines, *(f"single fg/{name} at" for name in "de"))
+    assert all(f"pitches from the centre, more than 1.5 along {axis}" in line for line in findings)
+    assert sorted(line.split(" is ")[1].split(" pitches")[0] for line in findings) == sorted(pitches)
+
+
+# The single e below the centre is replaced
+MIRRORS = {"empty": ("-", "is empty"),
+           "dummy": (DUMMY, "holds a dummy"),
+           "other_top": ("fg_other:e", "holds single fg_other/e on another top-plate net"),
+           "group": ("a", "holds a unit of group fg/a (7 units)")}
+
+
+@pytest.mark.parametrize("case", list(MIRRORS))
+def test_common_centroid_single_without_mirror_fails(tmp_path, case):
+    replacement, held = MIRRORS[case]
+    rows = [CENTRED[0], CENTRED[1], CENTRED[2].replace(" e ", f" {replacement} ")]
+    status, lines = array_check("common-centroid", array_sketch(rows), tmp_path / "mirror.gds")
+    assert_fail(status, lines, "array at (15.000, 8.000) um: single fg/d at (15.000, 12.000) um has no partner, "
+                               f"its mirror at (15.000, 4.000) um {held}")
+
+
+def test_common_centroid_unlabelled_nets_grouped_by_identity(tmp_path):
+    # Two singles with unlabelled bottom plates are two nets, and a met3 strap makes them one group
+    rows = ["- - -", "fg: - fg:", "- - -"]
+    sketch = array_sketch(rows)
+    status, lines = array_check("common-centroid", sketch, tmp_path / "apart.gds")
+    assert_pass(status, lines)
+    assert sum(line.count("fg/unlabelled net") for line in lines) == 2
+    sketch.box(MET3, 5.0, 7.8, 15.0, 8.2)
+    status, lines = array_check("common-centroid", sketch, tmp_path / "strapped.gds")
+    assert_pass(status, lines)
+    assert any(re.search(r"groups 2 fg/unlabelled net \d+$", line) for line in lines)
+
+
+def test_common_centroid_off_grid_unit_fails(tmp_path):
+    sketch = Sketch("array")
+    grid = array_cells(CROSSED)
+    del grid[(2, 2)]
+    draw_array(sketch, grid)
+    mim_unit(sketch, 2 * UNIT_PITCH_X + 0.5, 2 * UNIT_PITCH_Y, "fg:a")
+    for kind in ("common-centroid", "dummies"):
+        status, lines = array_check(kind, sketch, tmp_path / "off_grid.gds")
+        assert_fail(status, lines, "array at (12.500, 8.000) um: unit centres x = 0.000, 5.000, 10.000, 10.500, "
+                                   "15.000, 20.000, 25.000 um are not on a regular grid")
+
+
+@pytest.mark.parametrize("kind", ["common-centroid", "dummies"])
+@pytest.mark.parametrize("bad_on_left", [True, False], ids=["bad_left", "bad_right"])
+def test_arrays_judged_apart(tmp_path, kind, bad_on_left):
+    # Two arrays 10 um apart, one with its groups side by side or a dummy missing
+    sketch = Sketch("arrays")
+    good = array_cells(CROSSED)
+    bad = array_cells(SIDE_BY_SIDE)
+    if kind == "dummies":
+        bad = dict(good)
+        del bad[(2, 0)]
+    width = 5 * UNIT_PITCH_X + 10
+    left, right = (bad, good) if bad_on_left else (good, bad)
+    draw_array(sketch, left)
+    draw_array(sketch, right, x0=width)
+    status, lines = array_check(kind, sketch, tmp_path / "two.gds")
+    bad_x = 12.5 if bad_on_left else 12.5 + width
+    good_x = 12.5 + width if bad_on_left else 12.5
+    notes = [line for line in lines if re.match(rf"{kind}: array at \(", line)]
+    assert len(notes) == 2, "expected two arrays"
+    if kind == "dummies":
+        findings = assert_fail(status, lines, "missing dummy at (%.3f, 0.000) um" % (bad_x - 2.5))
+        assert len(findings) == 1
+    else:
+        findings = assert_fail(status, lines)
+        assert len(findings) == 2
+        assert all(line.startswith("finding: array at (%.3f, 8.000) um: group" % bad_x) for line in findings)
+    assert not any("(%.3f, 8.000)" % good_x in line for line in findings)
+
+
+def test_dummies_missing_fails(tmp_path):
+    sketch = array_sketch(CENTRED, change={(3, 0): None, (6, 4): None})
+    status, lines = array_check("dummies", sketch, tmp_path / "missing.gds")
+    findings = assert_fail(status, lines, "missing dummy at (15.000, 0.000) um", "missing dummy at (30.000, 16.000) um")
+    assert len(findings) == 2
+
+
+DUMMY_TIES = {"other_net": ("vdd:vdd", "vdd and vdd"),
+              "top_only": ("vss:vref", "vss and vref"),
+              "bottom_only": ("vref:vss", "vref and vss"),
+              "active": ("fg:a", "fg and a")}
+
+
+@pytest.mark.parametrize("case", list(DUMMY_TIES))
+def test_dummies_tied_elsewhere_fail(tmp_path, case):
+    nets, plates = DUMMY_TIES[case]
+    sketch = array_sketch(CENTRED, change={(0, 2): nets})
+    status, lines = array_check("dummies", sketch, tmp_path / "tied.gds")
+    findings = assert_fail(status, lines, f"edge unit at (0.000, 8.000) has plates on {plates}, not vss")
+    assert len(findings) == 1
+
+
+def test_dummies_shorted_ground_fails(tmp_path):
+    # A dummy whose plates also carry the vdd label is shorted, not tied to vss
+    sketch = array_sketch(CENTRED)
+    sketch.label(MET4, "vdd", 0.0, 8.0)
+    status, lines = array_check("dummies", sketch, tmp_path / "short.gds")
+    assert_fail(status, lines, "edge unit at (0.000, 8.000) has plates on vdd,vss and vss, not vss")
+
+
+def test_dummies_without_ring_fail(tmp_path):
+    sketch = array_sketch(CROSSED, ring=False)
+    sketch.box(MET3, -5.0, -5.0, -4.0, -4.0)
+    sketch.label(MET3, "vss", -4.5, -4.5)
+    status, lines = array_check("dummies", sketch, tmp_path / "bare.gds")
+    findings = assert_fail(status, lines, "edge unit at (5.000, 4.000) has plates on fg and a, not vss")
+    assert len(findings) == 10
+
+
+def test_dummies_spare_cells_inside_pass(tmp_path):
+    # Spare cells inside the ring may be empty or hold a dummy, and neither joins a group
+    rows = ["a - a", "b vss:vss b", "a - a"]
+    for kind in ("dummies", "common-centroid"):
+        status, lines = array_check(kind, array_sketch(rows), tmp_path / "spare.gds")
+        assert_pass(status, lines)
+        assert any("17 dummies, groups 4 fg/a, 2 fg/b" in line for line in lines)
+
+
+def test_array_checks_leave_other_plates_out(tmp_path):
+    # A larger plate beside the array is no unit and is named in a note
+    sketch = array_sketch(CENTRED)
+    mim_unit(sketch, 45.0, 8.0, "fg:trim", side=6.0)
+    status, lines = array_check("common-centroid", sketch, tmp_path / "trim.gds")
+    assert_pass(status, lines)
+    assert "common-centroid: 1 capm plates of other sizes left out, 6.000 x 6.000 um at (45.000, 8.000)" in lines
+
+
+@pytest.mark.parametrize("larger_units", [False, True], ids=["small_units", "large_units"])
+def test_array_checks_take_most_common_size(tmp_path, larger_units):
+    # Three plates of one size and two of another, apart, and the three are the units
+    sketch = Sketch("sizes")
+    many, few = (3.0, 2.0) if larger_units else (2.0, 3.0)
+    for index in range(3):
+        mim_unit(sketch, index * UNIT_PITCH_X, 0.0, DUMMY, side=many)
+    for index in range(2):
+        mim_unit(sketch, index * UNIT_PITCH_X, 20.0, DUMMY, side=few)
+    status, lines = array_check("dummies", sketch, tmp_path / "sizes.gds")
+    assert "dummies: 3 MIM units of %.3f x %.3f um" % (many, many) in lines
+    assert "dummies: 2 capm plates of other sizes left out, %.3f x %.3f um at (0.000, 20.000), " \
+           "%.3f x %.3f um at (5.000, 20.000)" % (few, few, few, few) in lines
+
+
+@pytest.mark.parametrize("kind", ["common-centroid", "dummies"])
+def test_array_checks_without_units_fail(tmp_path, kind):
+    status, lines = check(kind, switch_sketch().write(tmp_path / "switch.gds"))
+    assert_fail(status, lines, "has no MIM top plate")
+
+
+@pytest.mark.parametrize("kind", ["common-centroid", "dummies"])
+def test_array_checks_unlabelled_ground_fail(tmp_path, kind):
+    status, lines = array_check(kind, array_sketch(CENTRED), tmp_path / "centred.gds", "--ground", "gnd")
+    assert_fail(status, lines, "net gnd has no label")
+
+
+def test_array_checks_exit_status(tmp_path):
+    # Run both checks as the Makefile does, on a complete ring and on one with a dummy missing
+    cases = [("common-centroid", array_sketch(CENTRED), 0),
+             ("dummies", array_sketch(CENTRED, change={(3, 0): None}), 1)]
+    for kind, sketch, expected in cases:
+        path = sketch.write(tmp_path / f"{kind}.gds")
+        result = subprocess.run([sys.executable, "-m", "karsum.layout_check", kind, str(path)],
+                                cwd=ROOT, capture_output=True, text=True)
+        print(result.stdout, result.stderr)
+        assert result.returncode == expected, result.stdout + result.stderr
+        verdict = "PASS" if expected == 0 else "FAIL (1 findings)"
+        assert result.stdout.splitlines()[-1] == f"layout_check: {kind} array {verdict}"
+
+
+def test_array_checks_two_top_cells_fail(tmp_path):
+    sketch = array_sketch(CENTRED)
+    sketch.layout.create_cell("other").shapes(sketch.index(MET1)).insert(db.Box(0, 0, 100, 100))
+    status, lines = array_check("dummies", sketch, tmp_path / "two.gds")
+    assert_fail(status, lines, "has 2 top cells")
+
+
 # Missing and garbled inputs
 
 def garbled(tmp_path):
@@ -622,13 +942,17 @@ def garbled(tmp_path):
     return path
 
 
-@pytest.mark.parametrize("command", [["guard-ring"], ["shield", "--floating", "fg_a"]], ids=["guard_ring", "shield"])
+EVERY_CHECK = [["guard-ring"], ["shield", "--floating", "fg_a"], ["common-centroid"], ["dummies"]]
+EVERY_CHECK_ID = ["guard_ring", "shield", "common_centroid", "dummies"]
+
+
+@pytest.mark.parametrize("command", EVERY_CHECK, ids=EVERY_CHECK_ID)
 def test_missing_gds_fails(tmp_path, command):
     status, lines = check(command[0], tmp_path / "nothing.gds", *command[1:])
     assert_fail(status, lines, "does not exist")
 
 
-@pytest.mark.parametrize("command", [["guard-ring"], ["shield", "--floating", "fg_a"]], ids=["guard_ring", "shield"])
+@pytest.mark.parametrize("command", EVERY_CHECK, ids=EVERY_CHECK_ID)
 def test_garbled_gds_fails(tmp_path, command):
     status, lines = check(command[0], garbled(tmp_path), *command[1:])
     assert_fail(status, lines, "cannot be read")
@@ -782,3 +1106,186 @@ def test_built_shield_hole_beside_switch_fails(tmp_path, cell):
                         routes += extraction.shapes(net, layer)
                     yield name, layer, band & routes
     hole_test(tmp_path, cell, choose)
+
+
+# Capacitor arrays of built layouts
+
+ARRAY_GROUPS = {
+    "carry_detector": {"fg_a/x": 10, "fg_a/y": 10, "fg_b/x": 10, "fg_b/y": 10},
+    "summing_array": {"fg_plus/x": 15, "fg_plus/y": 15, "fg_plus/carry_in_a": 1, "fg_plus/carry_in_b": 1,
+                      "fg_plus/carry_out_a_n": 4, "fg_plus/carry_out_b_n": 4, "fg_minus/sum": 6, "fg_minus/vref": 8},
+}
+ARRAY_NOTE = re.compile(r"^\S+: array at \(([-\d.]+), ([-\d.]+)\) um: (.+), (\d+) dummies, groups (.+)$")
+
+
+def array_groups(lines):
+    # Read each array's note into its groups and unit counts
+    arrays = []
+    for line in lines:
+        match = ARRAY_NOTE.match(line)
+        if match:
+            groups = {}
+            for entry in match.group(5).split(", "):
+                count, name = entry.split(" ", 1)
+                groups[name] = int(count)
+            arrays.append((match.group(3), int(match.group(4)), groups))
+    return arrays
+
+
+def built_arrays(path):
+    extraction = extraction_of(path)
+    plates, arrays = layout_check.capacitor_arrays(extraction, "vss", [])
+    return extraction, plates, arrays
+
+
+def unit_offset(units, centre, dbu):
+    # Centroid of units less the array's centre, in um
+    count = len(units)
+    return tuple(sum(unit.position[axis] for unit in units) / count * dbu - centre[axis] for axis in (0, 1))
+
+
+def remove_plate(layout, cell, unit):
+    # Take away a unit's capm and its plate vias, which would otherwise join met3 to met4
+    plate = db.Region(unit.polygon)
+    remove(layout, cell, CAPM, plate)
+    remove(layout, cell, VIA3, plate)
+
+
+def plate_centre(array, dbu):
+    # Centre of the array's capm bounding box, found without the check's grid
+    box = db.Region([unit.polygon for unit in array.units]).bbox()
+    return (box.center().x * dbu, box.center().y * dbu)
+
+
+@pytest.mark.parametrize("cell", ["carry_detector", "summing_array"])
+@pytest.mark.parametrize("kind", ["common-centroid", "dummies"])
+def test_built_array_checks_pass(cell, kind):
+    status, lines = check(kind, built(cell))
+    assert_pass(status, lines)
+    arrays = array_groups(lines)
+    found = {}
+    for _, _, groups in arrays:
+        for name, count in groups.items():
+            found[name] = found.get(name, 0) + count
+    for name, count in ARRAY_GROUPS[cell].items():
+        assert found.get(name) == count, f"expected {count} units in group {name}, found {found.get(name)}"
+    if cell == "carry_detector":
+        # Three by seven active units in a ring of 24 dummies, with CT alone on its threshold net
+        assert [(grid.split(" grid")[0], dummies) for grid, dummies, _ in arrays] == [("9 x 5", 24)] * 2
+        for net, (_, _, groups) in zip(("fg_a", "fg_b"), arrays):
+            singles = [name for name, count in groups.items() if count == 1]
+            assert len(singles) == 1 and singles[0].startswith(net + "/unlabelled net")
+    else:
+        assert len(arrays) == 1, "expected one array of units"
+        assert not any("0 capm plates of other sizes" in line for line in lines), "expected the trim plate left out"
+
+
+def test_carry_detector_group_unit_removed_fails(tmp_path):
+    # Take away the CX unit farthest from the centre, so the other nine sit off the centre
+    source = built("carry_detector")
+    extraction, plates, arrays = built_arrays(source)
+    array = arrays[0]
+    dbu = extraction.dbu
+    centre = plate_centre(array, dbu)
+    group = [unit for unit in array.units if plates.bottom(unit) == ("x",)]
+    assert len(group) == 10
+
+    def pitches(unit):
+        return max(abs(unit.position[0] * dbu - centre[0]) / (array.pitch_x * dbu),
+                   abs(unit.position[1] * dbu - centre[1]) / (array.pitch_y * dbu))
+    far = max(group, key=lambda unit: (pitches(unit), unit.position))
+    left = [unit for unit in group if unit is not far]
+    offset = unit_offset(left, centre, dbu)
+    assert abs(offset[0]) > array.pitch_x * dbu / 4 or abs(offset[1]) > array.pitch_y * dbu / 4, \
+        "removing the farthest unit would not move the centroid past a quarter pitch"
+
+    layout, cell = flat_copy(source)
+    remove_plate(layout, cell, far)
+    target = tmp_path / "carry_detector.gds"
+    layout.write(str(target))
+    status, lines = check("common-centroid", target)
+    findings = assert_fail(status, lines, "group fg_a/x of 9 units has its centroid (%.3f, %.3f) um off the centre"
+                           % offset)
+    assert len(findings) == 1
+
+
+def test_carry_detector_missing_dummy_fails(tmp_path):
+    source = built("carry_detector")
+    extraction, plates, arrays = built_arrays(source)
+    array = arrays[0]
+    position = (array.columns[len(array.columns) // 2], array.rows[0])
+    assert plates.is_dummy(array.at[position])
+    layout, cell = flat_copy(source)
+    remove_plate(layout, cell, array.at[position])
+    target = tmp_path / "carry_detector.gds"
+    layout.write(str(target))
+    status, lines = check("dummies", target)
+    expected = "missing dummy at (%.3f, %.3f) um" % (position[0] * extraction.dbu, position[1] * extraction.dbu)
+    findings = assert_fail(status, lines, expected)
+    assert len(findings) == 1
+
+
+def free_edge_dummy(source, target, net):
+    # Cut an edge dummy's met4 free of the ring, and label what is left of it with net
+    # The dummy is taken at an end of the ring's met4 chain, away from the ring's tie down to vss,
+    # so that every other dummy stays tied.
+    extraction, plates, arrays = built_arrays(source)
+    layout, cell = flat_copy(source)
+
+    def flat(spec):
+        return db.Region(cell.begin_shapes_rec(layout.layer(*spec)))
+    met3, met4, via2 = flat(MET3), flat(MET4), flat(VIA2)
+    ground = db.Region()
+    for ground_net in extraction.nets_named("vss"):
+        ground += extraction.shapes(ground_net, "met4")
+    pieces = ground.merged().count()
+    for array in arrays:
+        for position in array.positions():
+            unit = array.at.get(position)
+            if unit is None or not array.edge(position):
+                continue
+            footprint = db.Region(met3.interacting(db.Region(unit.polygon)).bbox())
+            if not (via2 & footprint).is_empty() or (ground - footprint).merged().count() != pieces:
+                continue
+            # Take the dummy's own met4 before the cut, since a region read from the cell follows later edits
+            own = (met4 & footprint).merged().sized(-60)
+            remove(layout, cell, MET4, footprint)
+            add(layout, cell, MET4, own)
+            point = db.Point(*unit.position)
+            cell.shapes(layout.layer(*LABEL[MET4])).insert(db.Text(net, db.Trans(point.x, point.y)))
+            layout.write(str(target))
+            return position, extraction.dbu
+    pytest.fail("no edge dummy ends the ring's met4 chain away from its tie")
+
+
+def test_carry_detector_dummy_on_other_net_fails(tmp_path):
+    target = tmp_path / "carry_detector.gds"
+    position, dbu = free_edge_dummy(built("carry_detector"), target, "vdd")
+    status, lines = check("dummies", target)
+    findings = assert_fail(status, lines, "edge unit at (%.3f, %.3f) has plates on vdd and vdd, not vss"
+                           % (position[0] * dbu, position[1] * dbu))
+    assert len(findings) == 1
+
+
+def test_summing_array_single_without_partner_fails(tmp_path):
+    # Take away the carry_in_a unit, so carry_in_b has no mirrored partner
+    source = built("summing_array")
+    extraction, plates, arrays = built_arrays(source)
+    dbu = extraction.dbu
+    singles = {plates.bottom(unit): (array, unit) for array in arrays for unit in array.units
+               if plates.bottom(unit) in (("carry_in_a",), ("carry_in_b",))}
+    assert sorted(singles) == [("carry_in_a",), ("carry_in_b",)], "expected one carry_in_a and one carry_in_b unit"
+    _, gone = singles[("carry_in_a",)]
+    array, kept = singles[("carry_in_b",)]
+    mirror = array.mirror(kept.position)
+    assert mirror == gone.position, "carry_in_a and carry_in_b are not mirrored through the array centre"
+
+    layout, cell = flat_copy(source)
+    remove_plate(layout, cell, gone)
+    target = tmp_path / "summing_array.gds"
+    layout.write(str(target))
+    status, lines = check("common-centroid", target)
+    findings = assert_fail(status, lines, "single fg_plus/carry_in_b at (%.3f, %.3f) um has no partner, its mirror "
+                           "at (%.3f, %.3f) um is empty" % (kept.position[0] * dbu, kept.position[1] * dbu,
+                                                            mirror[0] * dbu, mirror[1] * dbu))
+    assert len(findings) == 1

@@ -1,0 +1,130 @@
+"""Common-centroid patterns of capacitor arrays."""
+
+import math
+
+
+class PatternError(ValueError):
+    pass
+
+
+def choose_grid(count):
+    # Odd rows and columns, few spare cells, about as wide as tall in um
+    best = None
+    for rows in range(1, count + 1, 2):
+        columns = math.ceil(count / rows)
+        columns += 1 - columns % 2
+        if columns < rows:
+            break
+        cost = (rows * columns - count + 0.5 * abs(columns - 2.3 * rows), rows)
+        if best is None or cost < best[0]:
+            best = (cost, rows, columns)
+    return best[1], best[2]
+
+
+def fill_pattern(cells, groups, rows, columns, ratio=1.0):
+    """Give each group mirrored pairs of cells, and odd groups the cells nearest the centre.
+
+    cells must be symmetric through the grid's centre. Odd groups are paired smallest first,
+    so that each extra unit is mirrored by its partner's; with an odd number of odd groups the
+    smallest takes the centre cell. ratio is the row pitch over the column pitch.
+    """
+    counts = dict(groups)
+    centre = ((rows - 1) / 2, (columns - 1) / 2)
+
+    def mirror(cell):
+        return rows - 1 - cell[0], columns - 1 - cell[1]
+
+    def steps(cell):
+        return abs(cell[0] - centre[0]) + abs(cell[1] - centre[1])
+
+    def distance(cell):
+        return math.hypot((cell[0] - centre[0]) * ratio, cell[1] - centre[1])
+
+    cells = sorted(set(cells))
+    if any(mirror(cell) not in cells for cell in cells):
+        raise PatternError("the cells are not symmetric through the centre")
+    pattern = {}
+
+    # Place odd groups
+    odd = sorted((name for name in counts if counts[name] % 2), key=lambda n: (counts[n], n))
+    if len(odd) % 2:
+        middle = (rows // 2, columns // 2)
+        if rows % 2 == 0 or columns % 2 == 0 or middle not in cells:
+            raise PatternError("%d odd groups need the centre cell, which these cells lack" % len(odd))
+        pattern[middle] = odd.pop(0)
+    near = [cell for cell in sorted(cells, key=lambda cell: (distance(cell), cell))
+            if cell < mirror(cell)]
+    for first, second in zip(odd[::2], odd[1::2]):
+        cell = near.pop(0)
+        pattern[cell] = first
+        pattern[mirror(cell)] = second
+    remaining = {name: count - sum(1 for value in pattern.values() if value == name)
+                 for name, count in counts.items()}
+
+    # Leave the corners spare
+    half = [cell for cell in cells if cell not in pattern and cell < mirror(cell)]
+    wanted = {name: count // 2 for name, count in remaining.items() if count}
+    spare = len(half) - sum(wanted.values())
+    if spare < 0:
+        raise PatternError("no common-centroid pattern fits %d x %d cells" % (rows, columns))
+    corners = sorted(half, key=lambda cell: -steps(cell))
+    for cell in corners[:spare]:
+        half.remove(cell)
+
+    # Put small groups nearest the centre and spread the rest
+    given = {name: 0 for name in wanted}
+    nearest = sorted(half, key=lambda cell: (steps(cell), cell))
+    for name in sorted((n for n in wanted if wanted[n] <= 2 < len(half)), key=lambda n: (wanted[n], n)):
+        for cell in nearest[:wanted[name]]:
+            pattern[cell] = pattern[mirror(cell)] = name
+            half.remove(cell)
+            nearest.remove(cell)
+        given[name] = wanted[name]
+    for cell in half:
+        name = max((n for n in wanted if given[n] < wanted[n]),
+                   key=lambda n: ((wanted[n] - given[n]) / wanted[n], n))
+        given[name] += 1
+        pattern[cell] = pattern[mirror(cell)] = name
+    return pattern
+
+
+def centroid_pattern(groups, rows, columns):
+    cells = [(row, column) for row in range(rows) for column in range(columns)]
+    return fill_pattern(cells, groups, rows, columns)
+
+
+def split_pattern(first, second, ratio=1.0):
+    """Two top-plate nets in one grid: the net with fewer units in the middle columns, the other on both sides.
+
+    first and second are lists of (group, units), and a tie keeps their order. Returns rows, columns,
+    the middle columns and the pattern of (row, column) to group. The grid with the fewest cells, dummy
+    ring included, wins, then the one nearest square in um. Spare cells must lie in the first or last
+    column, where the dummy ring beside them ties them to vss.
+    """
+    inner, outer = sorted((first, second), key=lambda groups: sum(count for _, count in groups))
+    inner_units = sum(count for _, count in inner)
+    outer_units = sum(count for _, count in outer)
+    if not inner_units or not outer_units:
+        raise PatternError("both top-plate nets need units")
+    best = None
+    for rows in range(1, inner_units + outer_units + 1, 2):
+        inner_columns = math.ceil(inner_units / rows)
+        side = math.ceil(math.ceil(outer_units / rows) / 2)
+        columns = inner_columns + 2 * side
+        first = side
+        inner_cells = [(r, c) for r in range(rows) for c in range(first, first + inner_columns)]
+        outer_cells = [(r, c) for r in range(rows) for c in range(columns) if not first <= c < first + inner_columns]
+        try:
+            pattern = fill_pattern(inner_cells, inner, rows, columns, ratio)
+            pattern.update(fill_pattern(outer_cells, outer, rows, columns, ratio))
+        except PatternError:
+            continue
+        spare = [cell for cell in inner_cells + outer_cells if cell not in pattern]
+        if any(column not in (0, columns - 1) for _, column in spare):
+            continue
+        cost = ((rows + 2) * (columns + 2), abs(columns - rows * ratio), rows)
+        if best is None or cost < best[0]:
+            best = (cost, rows, columns, list(range(first, first + inner_columns)), pattern)
+    if best is None:
+        raise PatternError("no grid holds %d and %d units in mirrored pairs" % (inner_units, outer_units))
+    return best[1:]

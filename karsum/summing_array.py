@@ -1,0 +1,120 @@
+"""Summing capacitor array."""
+
+from . import arrays, equations
+from .circuit import Capacitor, Circuit, Port, Sizing
+
+CELL = "summing_array"
+INPUTS = ["x", "y", "carry_in_a", "carry_in_b", "carry_out_a_n", "carry_out_b_n"]
+PORTS = [Port(name, "in") for name in INPUTS + ["sum", "vref"]] + [
+    Port("fg_plus", "inout"), Port("fg_minus", "inout"), Port("vss", "inout"),
+]
+
+# The kit generator's cap_mim_m3_1 cell is the plate plus these margins, and it spaces units by
+# MIM_SPACE. The margins hold the met3 surround and the bottom plate's pickup.
+MIM_MARGIN_W = 1.86
+MIM_MARGIN_L = 0.4
+MIM_SPACE = 1.2
+
+
+def footprint_um2(w, l):
+    return (w + MIM_MARGIN_W + MIM_SPACE) * (l + MIM_MARGIN_L + MIM_SPACE)
+
+
+def size(description, amplifier):
+    stage = description.summing_stage
+    unit = stage.unit_capacitor
+    sizing = Sizing(Circuit(CELL, list(PORTS), floating=["fg_plus", "fg_minus"],
+                            unit_capacitor={"model": unit.model, "w": unit.w_um, "l": unit.l_um}))
+    circuit = sizing.circuit
+
+    # Units onto each gate, then the trim of Ce
+    weights = stage.weights_units
+    for name in INPUTS:
+        circuit.capacitors.append(Capacitor("C" + name.upper(), unit.model, "fg_plus", name,
+                                            getattr(weights, name), "fg_plus"))
+    circuit.capacitors.append(Capacitor("CF", unit.model, "fg_minus", "sum", stage.feedback_units, "fg_minus"))
+    circuit.capacitors.append(Capacitor("CE", unit.model, "fg_minus", "vref", amplifier.network["ce_units"],
+                                        "fg_minus"))
+    side = amplifier.network["trim_side"]
+    circuit.capacitors.append(Capacitor("CTRIM", unit.model, "fg_minus", "vref", 1, "trim", side, side))
+
+    unit_ff = equations.mim_capacitance_ff(unit.w_um, unit.l_um)
+    for capacitor in circuit.capacitors:
+        if capacitor.is_unit:
+            count = f"{capacitor.units} unit" + ("s" if capacitor.units > 1 else "")
+            sizing.add(capacitor.name, f"{count}, {capacitor.top} to {capacitor.bottom}",
+                       f"{capacitor.units * unit_ff:.1f} fF at tt")
+        else:
+            sizing.add(capacitor.name, f"{side:g} x {side:g} um, {capacitor.top} to {capacitor.bottom}",
+                       f"{equations.mim_capacitance_ff(side, side):.2f} fF at tt, the rest of Ce after "
+                       f"{amplifier.network['ce_units']} whole units")
+    return sizing
+
+
+def array_cells(groups_by_net, unit):
+    """Cells of the drawn array, dummy ring included, as the layout generator lays them out."""
+    ratio = (unit.l_um + MIM_MARGIN_L + MIM_SPACE) / (unit.w_um + MIM_MARGIN_W + MIM_SPACE)
+    nets = [groups for _, groups in sorted(groups_by_net.items(),
+                                           key=lambda item: (sum(count for _, count in item[1]), item[0]))]
+    if len(nets) == 1:
+        rows, columns = arrays.choose_grid(sum(count for _, count in nets[0]))
+    else:
+        rows, columns = arrays.split_pattern(nets[0], nets[1], ratio)[:2]
+    return rows, columns, (rows + 2) * (columns + 2)
+
+
+def groups_of(circuit):
+    groups = {}
+    for capacitor in circuit.capacitors:
+        if capacitor.is_unit:
+            groups.setdefault(capacitor.top, []).append((capacitor.name, capacitor.units))
+    return groups
+
+
+def area_rows(sizing, detector, amplifier, description):
+    """Capacitor area of the digit, cell by cell, at the generator's pitch."""
+    unit = description.summing_stage.unit_capacitor
+    pitch = footprint_um2(unit.w_um, unit.l_um)
+    rows = []
+
+    # Summing array as one grid
+    array = sizing.circuit
+    grid_rows, grid_columns, cells = array_cells(groups_of(array), unit)
+    units = sum(c.units for c in array.capacitors if c.is_unit)
+    trim = next(c for c in array.capacitors if not c.is_unit)
+    rows.append((f"{CELL} units", f"{units} units in {grid_rows} x {grid_columns}, "
+                 f"{cells - units} dummy or spare cells", cells * pitch))
+    rows.append((f"{CELL} trim", f"{trim.w:g} x {trim.l:g} um", footprint_um2(trim.w, trim.l)))
+
+    # One grid per floating net of the carry detector
+    for net, groups in sorted(groups_of(detector.circuit).items()):
+        grid_rows, grid_columns, cells = array_cells({net: groups}, unit)
+        units = sum(count for _, count in groups)
+        rows.append((f"carry_detector array of {net}", f"{units} units in {grid_rows} x {grid_columns}, "
+                     f"{cells - units} dummy or spare cells", cells * pitch))
+
+    # Miller capacitor of the amplifier
+    for capacitor in amplifier.circuit.capacitors:
+        if not capacitor.is_unit:
+            rows.append((f"summing_amp {capacitor.name}", f"{capacitor.w:g} x {capacitor.l:g} um",
+                         footprint_um2(capacitor.w, capacitor.l)))
+    return rows, pitch
+
+
+def report(sizing, description, generator, detector, amplifier):
+    lines = [f"<!-- generated by {generator}; do not edit -->", "",
+             f"# Summing capacitor array for {description.digit.name}", "",
+             "| Capacitor | Size | Value |", "|---|---|---|"]
+    for item, value, rule in sizing.rows:
+        lines.append(f"| {item} | {value} | {rule} |")
+    area, pitch = area_rows(sizing, detector, amplifier, description)
+    lines += ["", "## Capacitor area of the digit", "",
+              f"Each cell of a grid takes {pitch:.2f} um2, the generator's unit with its spacing. Every grid "
+              "is ringed by dummy units, and its spare cells are counted with them.", "",
+              "| Capacitors | Count | Area |", "|---|---|---|"]
+    for item, count, value in area:
+        lines.append(f"| {item} | {count} | {value:,.0f} um2 |")
+    total = sum(value for _, _, value in area)
+    lines.append(f"| digit | | {total:,.0f} um2 |")
+    return "\n".join(lines) + "\n"
+

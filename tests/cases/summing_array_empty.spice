@@ -1,0 +1,1 @@
+* summing_array test case: an extracted netlist with nothing after its title line
