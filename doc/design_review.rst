@@ -59,12 +59,12 @@ First review
      - Touching MIM units of one net pass as parallel devices, so a spacing cut that makes them touch is caught by nothing.
      - medium
      - The fault draws two units of different nets 0.5 um apart.
-     - open (digit layout)
+     - The fault tests/faults/mim_spacing_cut.patch pushes a dummy of the summing array to 0.5 um from a unit of y, and the planted copy fails capm.2a and capm.11 in both DRC decks (``make test`` at commit 77992ea). signoff counts it through the entry mim_spacing_cut_drc_run. The entry that names drc:summing_array stands in signoff/pending with a 'tool:' reason until the digit's layout exists.
    * - R10
      - kT/C table at 297 K, a false carry pulse at ss_cold, the area of about 190 units, and the CI time of fault builds.
      - low
      - 1% tolerance on the kT/C table. The forcing gates release two stages after the threshold step. Fault builds re-run only the stage they touch.
-     - kT/C: tests/test_equations.py. False pulse: rows cd_zero_pulse_a and cd_zero_pulse_b at every corner, ss_cold included (the codes bench part is open). Area: open. CI time: the closing note of each landing.
+     - kT/C: tests/test_equations.py. False pulse: rows cd_zero_pulse_a and cd_zero_pulse_b at every corner, ss_cold included (the codes bench part is open). Area: the summing array has 90 cells of 25.78 um2 with its ring, and the sizing report gives the digit's capacitor area as 4,935 um2 against the 5,000 um2 line; the area row of the digit is open. CI time: the closing note of each landing.
 
 Second review
 -------------

@@ -7,7 +7,7 @@ The summing amplifier forms the digit's sum. It is a two-stage op-amp whose non-
 
 where gamma = sum(Cin) / (sum(Cin) + C0+) and C0+ and C0- are the charge per volt that each gate exchanges when both gates move together. The op-amp's own offset is stored during reset and appears at sum once, not multiplied by the gain.
 
-The first stage is an nfet_01v8 pair (M1 on fg_minus, M2 on fg_plus) with a pfet_01v8 current-mirror load, fed by a tail that mirrors the 10 uA bias current twice. The second stage is a pfet_01v8 common-source device (M6) with an nfet sink (M7) that mirrors the bias five times. A MIM capacitor Cc in series with a high-resistance poly resistor Rz compensates the loop. The reset switches are transmission gates of the kit's low-threshold devices, because a 1.8 V gate barely turns an nfet_01v8 on at 0.9 V at ss and -40 C. The input, feedback and Ce capacitors are not part of this cell. They belong to the digit's capacitor array, and the benches connect them as kit cap_mim_m3_1 units.
+The first stage is an nfet_01v8 pair (M1 on fg_minus, M2 on fg_plus) with a pfet_01v8 current-mirror load, fed by a tail that mirrors the 10 uA bias current twice. The second stage is a pfet_01v8 common-source device (M6) with an nfet sink (M7) that mirrors the bias five times. A MIM capacitor Cc in series with a high-resistance poly resistor Rz compensates the loop. The reset switches are transmission gates of the kit's low-threshold devices, because a 1.8 V gate barely turns an nfet_01v8 on at 0.9 V at ss and -40 C. The input, feedback and Ce capacitors are not part of this cell. They belong to the summing array (doc/summing_array.rst), and the benches connect the same capacitors as kit cap_mim_m3_1 units.
 
 Ports
 -----
