@@ -1,5 +1,7 @@
 """karsum errors."""
 
+import argparse
+
 
 class KarsumError(Exception):
     pass
@@ -19,3 +21,14 @@ class DescriptionError(KarsumError):
 
     def with_path(self, path):
         return DescriptionError(self.key, self.reason, path)
+
+
+class UsageError(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    # Raise on a usage error, so that it fails with status 1 like every other error
+
+    def error(self, message):
+        raise UsageError(message)

@@ -1,12 +1,13 @@
 """Capacitor-array, guard-ring and shield layout checks."""
 
-import argparse
 import sys
 from collections import Counter
 from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as db
+
+from karsum.errors import Parser, UsageError
 
 # Drawn layers (GDS layer, datatype)
 DRAWN = {
@@ -676,17 +677,6 @@ def dummy_edges(extraction, ground):
 
 
 # Command line
-
-class UsageError(Exception):
-    pass
-
-
-class Parser(argparse.ArgumentParser):
-    # Raise on a usage error, so that it fails with status 1 like every other error
-
-    def error(self, message):
-        raise UsageError(message)
-
 
 def parser():
     main_parser = Parser(prog="python3 -m karsum.layout_check",

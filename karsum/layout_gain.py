@@ -1,6 +1,5 @@
 """Summing stage gain from the extracted capacitor array."""
 
-import argparse
 import math
 import re
 import sys
@@ -10,7 +9,7 @@ from pathlib import Path
 from karsum import equations
 from karsum.description import load_description
 from karsum.equations import Weights
-from karsum.errors import KarsumError
+from karsum.errors import KarsumError, Parser, UsageError
 from karsum.summing_amp import size
 
 CELL = "summing_array"
@@ -315,17 +314,6 @@ def table(gain, comparison, figures):
 
 
 # Command line
-
-class UsageError(Exception):
-    pass
-
-
-class Parser(argparse.ArgumentParser):
-    # Raise on a usage error, so that it fails with status 1 like every other error
-
-    def error(self, message):
-        raise UsageError(message)
-
 
 def parser():
     main_parser = Parser(prog="python3 -m karsum.layout_gain",

@@ -1,6 +1,7 @@
 """Tool runs shared by the comparison tests."""
 
 import math
+import os
 import re
 import shlex
 import shutil
@@ -22,6 +23,17 @@ def tool(name):
     path = shutil.which(name)
     assert path, f"{name} is not on PATH, so the test can't run"
     return path
+
+
+def generate(cell, circuit_path, device_folder, output, seed="0"):
+    # Run one cell's layout generator as make does
+    command = [sys.executable, str(ROOT / "layout" / f"{cell}.py"), str(circuit_path), str(device_folder), str(output)]
+    print("running:", " ".join(command))
+    environment = dict(os.environ, PYTHONHASHSEED=seed)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
+    print(result.stdout, end="")
+    print(result.stderr, end="", file=sys.stderr)
+    return result
 
 
 def run(command, folder, env=None):

@@ -2,8 +2,6 @@
 
 import copy
 import json
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +13,7 @@ LAYOUT = ROOT / "layout"
 sys.path.insert(0, str(LAYOUT))
 
 import placement  # noqa: E402
+from simulation import generate  # noqa: E402
 import summing_amp  # noqa: E402
 
 BUILD = ROOT / "build"
@@ -75,17 +74,6 @@ def texts(layout, cell, spec):
 
 def point(x, y):
     return db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
-
-
-def generate(cell, circuit_path, device_folder, output, seed="0"):
-    # Run one cell's generator as make does
-    command = [sys.executable, str(LAYOUT / f"{cell}.py"), str(circuit_path), str(device_folder), str(output)]
-    print("running:", " ".join(command))
-    environment = dict(os.environ, PYTHONHASHSEED=seed)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
-    print(result.stdout, end="")
-    print(result.stderr, end="", file=sys.stderr)
-    return result
 
 
 # Input pair

@@ -1,9 +1,7 @@
 """Summing array pattern, sizing and layout tests."""
 
 import json
-import os
 import shutil
-import subprocess
 import sys
 import time
 from fractions import Fraction
@@ -21,6 +19,7 @@ LAYOUT = ROOT / "layout"
 sys.path.insert(0, str(LAYOUT))
 
 import placement  # noqa: E402
+from simulation import generate as generate_cell  # noqa: E402
 
 BUILD = ROOT / "build"
 DESIGNS = ROOT / "designs"
@@ -434,13 +433,7 @@ def test_footprint_matches_the_kit_cell(kind):
 # Layout generator
 
 def generate(circuit_path, device_folder, output, seed="0"):
-    command = [sys.executable, str(LAYOUT / f"{CELL}.py"), str(circuit_path), str(device_folder), str(output)]
-    print("running:", " ".join(command))
-    environment = dict(os.environ, PYTHONHASHSEED=seed)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
-    print(result.stdout, end="")
-    print(result.stderr, end="", file=sys.stderr)
-    return result
+    return generate_cell(CELL, circuit_path, device_folder, output, seed)
 
 
 @pytest.fixture
