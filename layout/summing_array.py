@@ -104,13 +104,11 @@ class Builder(Block):
         via_dx = unit.capm.right + ROW_VIA_DX
 
         # Drop the ring's top and bottom rows and right column onto the met2 plate
-        self.ties = []
         for column in range(self.columns + 2):
             for row in range(self.rows + 2):
                 if row in (0, self.rows + 1) or column == self.columns + 1:
                     x, y = self.origin(column, row)
                     canvas.square(VIA2, x + via_dx, y, VIA2_SIZE)
-                    self.ties.append((x + via_dx, y))
 
         # Join the left column on met4, since the row lines pass under it
         for row in range(self.rows + 1):
