@@ -995,7 +995,8 @@ def test_command_line_exit_status(tmp_path):
 
 # Built layouts
 
-FLOATING = {"summing_amp": ["fg_plus", "fg_minus"], "carry_detector": ["fg_a", "fg_b"]}
+FLOATING = {"summing_amp": ["fg_plus", "fg_minus"], "carry_detector": ["fg_a", "fg_b"],
+            "summing_array": ["fg_plus", "fg_minus"]}
 
 
 def test_summing_amp_guard_ring_passes():
@@ -1003,7 +1004,7 @@ def test_summing_amp_guard_ring_passes():
     assert_pass(status, lines)
 
 
-@pytest.mark.parametrize("cell", ["summing_amp", "carry_detector"])
+@pytest.mark.parametrize("cell", ["summing_amp", "carry_detector", "summing_array"])
 def test_built_shield_passes(cell):
     status, lines = check("shield", built(cell), "--floating", *FLOATING[cell])
     assert_pass(status, lines)
@@ -1064,13 +1065,13 @@ def hole_test(tmp_path, cell, choose):
     pytest.fail(f"no covered stretch of a floating route was found in {cell} to open a hole under")
 
 
-@pytest.mark.parametrize("cell", ["summing_amp", "carry_detector"])
+@pytest.mark.parametrize("cell", ["summing_amp", "carry_detector", "summing_array"])
 def test_built_shield_hole_under_route_fails(tmp_path, cell):
-    # A 0.5 um stretch of a met2 track or met1 riser at least 1 um from any exempt region
+    # A 0.5 um stretch of a met2 track, a met1 riser or a met4 exit at least 1 um from any exempt region
     def choose(extraction, nets, exempt):
         far = exempt.sized(extraction.to_dbu(1.0))
         for name, group in nets.items():
-            for layer in ("met2", "met1"):
+            for layer in ("met2", "met1", "met4"):
                 routes = db.Region()
                 for net in group:
                     routes += extraction.shapes(net, layer)
