@@ -93,6 +93,14 @@ def centroid_pattern(groups, rows, columns):
     return fill_pattern(cells, groups, rows, columns)
 
 
+def middle_net(groups_by_net):
+    """The net with fewer units, which takes the middle columns of a split array, and the other net."""
+    if len(groups_by_net) != 2:
+        raise PatternError("a split array holds two top-plate nets, not %d" % len(groups_by_net))
+    inner, outer = sorted(groups_by_net, key=lambda net: (sum(count for _, count in groups_by_net[net]), net))
+    return inner, outer
+
+
 def split_pattern(first, second, ratio=1.0):
     """Two top-plate nets in one grid: the net with fewer units in the middle columns, the other on both sides.
 

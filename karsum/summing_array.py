@@ -54,12 +54,12 @@ def size(description, amplifier):
 def array_cells(groups_by_net, unit):
     """Cells of the drawn array, dummy ring included, as the layout generator lays them out."""
     ratio = (unit.l_um + MIM_MARGIN_L + MIM_SPACE) / (unit.w_um + MIM_MARGIN_W + MIM_SPACE)
-    nets = [groups for _, groups in sorted(groups_by_net.items(),
-                                           key=lambda item: (sum(count for _, count in item[1]), item[0]))]
-    if len(nets) == 1:
-        rows, columns = arrays.choose_grid(sum(count for _, count in nets[0]))
+    if len(groups_by_net) == 1:
+        (groups,) = groups_by_net.values()
+        rows, columns = arrays.choose_grid(sum(count for _, count in groups))
     else:
-        rows, columns = arrays.split_pattern(nets[0], nets[1], ratio)[:2]
+        inner, outer = arrays.middle_net(groups_by_net)
+        rows, columns = arrays.split_pattern(groups_by_net[inner], groups_by_net[outer], ratio)[:2]
     return rows, columns, (rows + 2) * (columns + 2)
 
 

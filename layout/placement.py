@@ -9,7 +9,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir))
-from karsum.arrays import PatternError, centroid_pattern, choose_grid, fill_pattern, split_pattern  # noqa: E402
+from karsum.arrays import (  # noqa: E402
+    PatternError, centroid_pattern, choose_grid, fill_pattern, middle_net, split_pattern)
 
 # Layers
 NWELL = (64, 20)

@@ -5,8 +5,8 @@ import sys
 
 from placement import (
     MET1, MET2, MET2_LABEL, MET4, PLATE_STRIP, ROW_VIA_DX, TRACK_END, TRACK_WIDTH, TRUNK_PITCH, TRUNK_WIDTH,
-    UNIT_SPACE, VIA1, VIA1_SIZE, VIA2, VIA2_SIZE, Block, LayoutError, UnitCell, cell_name, db, load_cell, run,
-    split_pattern)
+    UNIT_SPACE, VIA1, VIA1_SIZE, VIA2, VIA2_SIZE, Block, LayoutError, UnitCell, cell_name, db, load_cell, middle_net,
+    run, split_pattern)
 
 MET1_LABEL = (68, 5)
 MET4_LABEL = (71, 5)
@@ -44,7 +44,7 @@ class Builder(Block):
             if capacitor["top"] not in groups:
                 raise LayoutError("%s: top plate on %s, not a floating net" % (capacitor["name"], capacitor["top"]))
             groups[capacitor["top"]].append((capacitor["name"], int(capacitor["units"])))
-        self.inner, self.outer = sorted(self.floating, key=lambda net: (sum(n for _, n in groups[net]), net))
+        self.inner, self.outer = middle_net(groups)
         trim = self.trim_spec
         if trim["top"] != self.inner:
             raise LayoutError("%s: top plate on %s, not on %s, the net whose exit the trim hangs under"

@@ -1,5 +1,7 @@
 """Tool runs shared by the comparison tests."""
 
+import contextlib
+import io
 import math
 import os
 import re
@@ -23,6 +25,18 @@ def tool(name):
     path = shutil.which(name)
     assert path, f"{name} is not on PATH, so the test can't run"
     return path
+
+
+def run_main(main, name, *arguments):
+    # Run a command line in this process and return its exit status and printed lines
+    arguments = [str(argument) for argument in arguments]
+    print(name, " ".join(arguments))
+    buffer = io.StringIO()
+    with contextlib.redirect_stdout(buffer):
+        status = main(arguments)
+    output = buffer.getvalue()
+    print(output, end="")
+    return status, output.splitlines()
 
 
 def generate(cell, circuit_path, device_folder, output, seed="0"):

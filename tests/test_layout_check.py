@@ -3,14 +3,13 @@
 import re
 import subprocess
 import sys
-from contextlib import redirect_stdout
-from io import StringIO
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from karsum import layout_check
+from simulation import run_main
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = ROOT / "build" / "gds"
@@ -63,14 +62,7 @@ BEST = re.compile(r"best at \(([-\d.]+), ([-\d.]+); ([-\d.]+), ([-\d.]+)\) um")
 
 def check(*arguments):
     # Run the command line in this process and return its exit status and lines
-    arguments = [str(argument) for argument in arguments]
-    print("layout_check", " ".join(arguments))
-    buffer = StringIO()
-    with redirect_stdout(buffer):
-        status = layout_check.main(arguments)
-    output = buffer.getvalue()
-    print(output, end="")
-    lines = output.splitlines()
+    status, lines = run_main(layout_check.main, "layout_check", *arguments)
     assert lines, "the check printed nothing"
     return status, lines
 

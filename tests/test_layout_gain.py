@@ -2,8 +2,6 @@
 
 import subprocess
 import sys
-from contextlib import redirect_stdout
-from io import StringIO
 from pathlib import Path
 
 import pytest
@@ -13,7 +11,7 @@ from karsum.characterise import library as kit_library
 from karsum.description import load_description
 from karsum.equations import mim_capacitance_ff
 from karsum.summing_amp import size
-from simulation import figures_of, ngspice
+from simulation import figures_of, ngspice, run_main
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -75,14 +73,7 @@ def with_extra(tmp_path, name, first, second, value_ff):
 
 
 def command(*arguments):
-    arguments = [str(argument) for argument in arguments]
-    print("layout_gain", " ".join(arguments))
-    buffer = StringIO()
-    with redirect_stdout(buffer):
-        status = layout_gain.main(arguments)
-    output = buffer.getvalue()
-    print(output, end="")
-    return status, output.splitlines()
+    return run_main(layout_gain.main, "layout_gain", *arguments)
 
 
 # The matching case
