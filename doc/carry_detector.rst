@@ -79,7 +79,7 @@ The sizing report (doc/reports/carry_detector_sizing.md, written by that command
 
 The two self-biased inverters draw 21.1 uA at tt during reset, over the 20 uA that the description allots to the detectors (comparator.current_ua). The excess comes out of the digit's margin, and the digit's supply_current row will judge it.
 
-The layout is drawn by layout/devices.tcl (Magic with the kit's device generators) and layout/carry_detector.py (klayout.db placement and wiring), with the pieces shared with the summing amplifier in layout/placement.py. Each capacitor array holds its Cx and Ct units in a ring of dummy units, and the floating gate is wired on the top plate. A vss shield on li1 and met1 lies under every floating-gate route, from the spine's exit at the array's ring of dummies to within 0.17 um of each floating terminal's li. The p devices on a floating gate have their vdd ring left open toward the middle channel, so that no floating route crosses vdd. Every port is labelled on met2, and so are the floating gates fg_a and fg_b, which the shield check (``make checks``) traces from their labels. The common-centroid and dummies checks of the summing array's guide run on both arrays too: each is a 9 x 5 grid of 5.86 um by 4.40 um cells with 24 dummies, and the centroids of CX and CY lie on the array's centre with CT on the centre cell.
+The layout is drawn by layout/devices.tcl (Magic with the kit's device generators) and layout/carry_detector.py (klayout.db placement and wiring), with the pieces shared with the summing amplifier in layout/placement.py. Each capacitor array holds its Cx and Ct units in a ring of dummy units, and the floating gate is wired on the top plate. A vss shield on li1 and met1 lies under every floating-gate route, from the spine's exit at the array's ring of dummies to within 0.17 um of each floating terminal's li. The p devices on a floating gate have their vdd ring left open toward the middle channel, so that no floating route crosses vdd. Every port is labelled on met2, and so are the floating gates fg_a and fg_b, which the shield check (``make checks``) traces from their labels. The common-centroid and dummies checks of the summing array's guide run on both arrays too. In ``make test`` at commit 77992ea each is a 9 x 5 grid of 5.86 um by 4.40 um cells with 24 dummies, and the centroids of CX and CY lie on the array's centre with CT on the centre cell.
 
 Results
 -------

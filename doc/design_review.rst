@@ -64,7 +64,7 @@ First review
      - kT/C table at 297 K, a false carry pulse at ss_cold, the area of about 190 units, and the CI time of fault builds.
      - low
      - 1% tolerance on the kT/C table. The forcing gates release two stages after the threshold step. Fault builds re-run only the stage they touch.
-     - kT/C: tests/test_equations.py. False pulse: rows cd_zero_pulse_a and cd_zero_pulse_b at every corner, ss_cold included (the codes bench part is open). Area: the summing array has 90 cells of 25.78 um2 with its ring, and the sizing report gives the digit's capacitor area as 4,935 um2 against the 5,000 um2 line; the area row of the digit is open. CI time: the closing note of each landing.
+     - kT/C: tests/test_equations.py. False pulse: rows cd_zero_pulse_a and cd_zero_pulse_b at every corner, ss_cold included (the codes bench part is open). Area: the summing array has 90 cells of 25.78 um2 with its ring, and the sizing report gives the digit's capacitor area as 4,935 um2 against the 5,000 um2 line (``karsum size`` at commit 77992ea); the area row of the digit is open. CI time: the closing note of each landing.
 
 Second review
 -------------

@@ -77,7 +77,7 @@ Sizing
      - fg_minus to vref
      - 23.12 fF
 
-The sizing report (doc/reports/summing_array_sizing.md, rebuilt and compared by signoff) also gives the capacitor area of the whole digit. Each grid cell takes the generator's unit with its 1.2 um spacing, 25.78 um2, and each grid counts its dummy ring and its spare cells. The summing array's 7 x 8 grid in its ring takes 2,321 um2, each of the carry detector's two arrays 1,160 um2, the trim 31 um2 and the amplifier's Cc 263 um2, 4,935 um2 in all against the 5,000 um2 that the area budget gives the capacitor arrays.
+The sizing report (doc/reports/summing_array_sizing.md, rebuilt and compared by signoff) also gives the capacitor area of the whole digit. Each grid cell takes the generator's unit with its 1.2 um spacing, 25.78 um2, and each grid counts its dummy ring and its spare cells. The summing array's 7 x 8 grid in its ring takes 2,321 um2, each of the carry detector's two arrays 1,160 um2, the trim 31 um2 and the amplifier's Cc 263 um2, 4,935 um2 in all against the 5,000 um2 that the area budget gives the capacitor arrays (``karsum size designs/sd4_digit.yaml`` at commit 77992ea).
 
 Layout
 ------
@@ -98,7 +98,7 @@ The pattern is chosen from the counts by karsum/arrays.py. The gate with fewer u
     d d Y X F E Y X Y d
     d d d d d d d d d d
 
-Every group of two or more units has its centroid on the array's centre, except x and y, whose odd units put them 0.10 of a column pitch and 0.07 of a row pitch off it. carry_in_a and carry_in_b sit on either side of the middle columns, each 1.5 column pitches from the centre.
+Every group of two or more units has its centroid on the array's centre, except x and y, whose odd units put them 0.10 of a column pitch and 0.07 of a row pitch off it. carry_in_a and carry_in_b sit on either side of the middle columns, each 1.5 column pitches from the centre (the common-centroid check in ``make test`` at commit 77992ea).
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +139,7 @@ Three checks of the project's own read the GDS alone and trace nets from the lab
    * - shield
      - every routing shape of fg_plus and fg_minus outside the arrays lies over a vss shape on a lower layer (the amplifier's guide gives the rule in full)
 
-A unit is a MIM plate of the most common size, so the trim and the amplifier's Cc are left out, and an array is a cluster of units whose plates lie within 4 um of each other. tests/test_layout_check.py moves a group one pitch off the centre, removes a single's mirror, removes an edge dummy and ties an edge dummy to vdd, on copies of the built layouts and on small arrays drawn by the test, and each copy fails. A missing or garbled GDS fails too. On this cell both array checks pass with a 10 x 9 grid at 5.86 um by 4.40 um, 36 dummies and the groups above, and the shield check judges 1.3 um2 of fg_plus's met4 outside the array, all over vss.
+A unit is a MIM plate of the most common size, so the trim and the amplifier's Cc are left out, and an array is a cluster of units whose plates lie within 4 um of each other. tests/test_layout_check.py moves a group one pitch off the centre, removes a single's mirror, removes an edge dummy and ties an edge dummy to vdd, on copies of the built layouts and on small arrays drawn by the test, and each copy fails. A missing or garbled GDS fails too. In ``make test`` at commit 77992ea both array checks pass on this cell with a 10 x 9 grid at 5.86 um by 4.40 um, 36 dummies and the groups above, and the shield check judges 1.3 um2 of fg_plus's met4 outside the array, all over vss.
 
 Sign-off
 --------
