@@ -42,7 +42,7 @@ Ports
 Sizing
 ------
 
-``karsum size`` writes the cell's xschem schematic, symbol and sized description from the same description as the other cells, and xschem writes its netlist. The unit is the carry-in weight C/15, a 2.8 um square plate of 17.4 fF at tt. Cf is the description's 6 units. Ce comes from the amplifier's sizing, Ce = Cf (40 / (15 gamma) - 1) - C0-, as whole units and a square trim for the rest:
+``karsum size`` writes the cell's xschem schematic, symbol and sized description from the same description as the other cells, and xschem writes its netlist. The unit is the carry-in weight C/15, a 2.8 um square plate of 17.4 fF at tt. Cf is the description's 6 units. Ce comes from the amplifier's sizing, Ce = Cf (40 / (15 gamma) - 1) - C0-, as whole units and a square trim for the rest. The sizing report at commit 77992ea gives:
 
 .. list-table::
    :header-rows: 1
@@ -144,9 +144,9 @@ A unit is a MIM plate of the most common size, so the trim and the amplifier's C
 Sign-off
 --------
 
-signoff's drc (the kit's KLayout deck and Magic's full rules), lvs and pex pass on the cell. The dummies are shorted devices, which LVS drops, and the units of each capacitor merge into one device of its size. Magic extracts 412 fF of wiring in all (summing_array.wiring_fF), half of it from the plates and lines to vss and the substrate.
+signoff's drc (the kit's KLayout deck and Magic's full rules), lvs and pex pass on the cell. The dummies are shorted devices, which LVS drops, and the units of each capacitor merge into one device of its size. Magic extracts 412 fF of wiring in all (summing_array.wiring_fF in ``make test`` at commit 77992ea), half of it from the plates and lines to vss and the substrate.
 
-The planted fault tests/faults/mim_spacing_cut.patch pushes one dummy of the bottom row 1.1 um up, so that its MIM plate stands 0.5 um from the unit of y above it, with a real gap between them (finding R9 of the design review). Only the placement is re-run. The planted copy fails capm.2a and capm.11 in both decks. signoff can't count the entry that names drc:summing_array yet, because the digit's drc item errs until the digit is drawn, so it stands in signoff/pending with a 'tool:' reason. A second entry, mim_spacing_cut_drc_run, plants the same patch and is caught by the capm.2a failure that the drc run prints.
+The planted fault tests/faults/mim_spacing_cut.patch pushes one dummy of the bottom row 1.1 um up, so that its MIM plate stands 0.5 um from the unit of y above it, with a real gap between them (finding R9 of the design review). Only the placement is re-run. The planted copy fails capm.2a and capm.11 in both decks (``make test`` at commit 77992ea). signoff can't count the entry that names drc:summing_array yet, because the digit's drc item errs until the digit is drawn, so it stands in signoff/pending with a 'tool:' reason. A second entry, mim_spacing_cut_drc_run, plants the same patch and is caught by the capm.2a failure that the drc run prints.
 
 Gain from the layout
 --------------------
@@ -173,7 +173,7 @@ The stage's gain depends on capacitance ratios only, so it can be recomputed fro
    * - C0+ of the array
      - fg_plus to every other net
    * - C0- and C0+ of the amplifier
-     - the pair and the off switch from the gm/ID and switch tables, without any wiring (19.05 fF and 20.79 fF)
+     - the pair and the off switch from the gm/ID and switch tables, without any wiring (19.05 fF and 20.79 fF in the sizing at commit 77992ea)
 
 Each MIM device counts with the kit's area formula at tt, 2 fF/um2 times (w + 0.15 um)(l + 0.15 um). Dummy units have both plates on one net and add nothing. The wiring that Magic extracts between the plates' nets is added to the same pairs. To run the comparison, extract the array and pass the netlist to the command::
 
