@@ -53,7 +53,12 @@ build/extracted/summing_array.spice: build/gds/summing_array.gds build/netlist/s
 	signoff extract signoff/sd4_digit.toml summing_array
 	@test -s $@ || { echo "signoff extract wrote no netlist for summing_array"; exit 1; }
 
-pytest: all build/extracted/summing_array.spice
+# extracted amplifier, which the loop model's comparison reads
+build/extracted/summing_amp.spice: build/gds/summing_amp.gds build/netlist/summing_amp.spice
+	signoff extract signoff/sd4_digit.toml summing_amp
+	@test -s $@ || { echo "signoff extract wrote no netlist for summing_amp"; exit 1; }
+
+pytest: all build/extracted/summing_array.spice build/extracted/summing_amp.spice
 	$(PYTHON) -m pytest -q tests
 
 # the project's own layout checks of the guard ring, the floating-gate shield and the arrays

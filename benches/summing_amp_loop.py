@@ -242,8 +242,9 @@ def bench(mode, header, netlist, network):
              "summing_amp_network",
              f"cload sum vss {LOAD_PF}p"]
     if mode == "evaluation":
-        # Floating gates need a DC path with both switches open
-        lines += ["rplus fg_plus vref 1G", "rminus fg_minus sum 1G"]
+        # Floating gates need a DC path with both switches open. fg_minus takes it through an
+        # inductor, since a resistor's corner with Cf and Ce falls near 1 kHz and bends T there.
+        lines += ["rplus fg_plus vref 1G", "lminus fg_minus sum 1G"]
     return "\n".join(lines) + "\n"
 
 

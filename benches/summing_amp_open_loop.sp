@@ -3,7 +3,7 @@
 .include $ROOT/build/benches/summing_amp_network.spice
 
 * supply and bias, reset held low
-.param vmid={vdd/2}
+.param vmid={vdd/2} lvl={vdd/15}
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 vref vref 0 {vmid}
@@ -13,10 +13,10 @@ vrst reset 0 0
 
 * The control block can't read a .param, so the sizing's values sit on sources
 vvdsat tail_vdsat 0 {sa_tail_vdsat_ss_cold}
-vhigh gate_high 0 {sa_gate_high}
+vhigh gate_high 0 {vmid + sa_gate_levels * lvl}
 
-* summing gate 3 levels below vref, then at vref and above
-vfgp fg_plus 0 dc {sa_gate_low} ac 0
+* summing gate 3 levels below vref, then at vref and above, in levels of this corner's supply
+vfgp fg_plus 0 dc {vmid - sa_gate_levels * lvl} ac 0
 
 * feedback factor of the evaluation loop at DC only, and the AC drive onto fg_minus
 efb feedback vref sum vref {sa_beta}

@@ -117,6 +117,7 @@ class Sizing:
     figures: dict = field(default_factory=dict)
     corners: dict = field(default_factory=dict)
     network: dict = field(default_factory=dict)
+    model: object = None
 
     def add(self, item, size, rule):
         self.rows.append((item, size, rule))

@@ -46,7 +46,8 @@ SCHEMA = {
         "currents_ua": {"bias": NUMBER, "tail": NUMBER, "second_stage": NUMBER, "budget": NUMBER},
         "finger_um": NUMBER,
         "switches": {"n_model": TEXT, "p_model": TEXT},
-        "wiring_ff": {"fg_plus": NUMBER, "fg_minus": NUMBER},
+        "wiring_ff": {"fg_plus": NUMBER, "fg_minus": NUMBER, "d1": NUMBER, "o1": NUMBER, "sum": NUMBER,
+                      "cz": NUMBER, "cz_sum": NUMBER},
         "budgets": {
             "step_settling_ns": NUMBER,
             "linear_settling_ns": NUMBER,
@@ -155,9 +156,14 @@ class SwitchModels:
 
 
 @dataclass(frozen=True)
-class GateWiring:
+class AmplifierWiring:
     fg_plus: float
     fg_minus: float
+    d1: float
+    o1: float
+    sum: float
+    cz: float
+    cz_sum: float
 
 
 @dataclass(frozen=True)
@@ -178,7 +184,7 @@ class Amplifier:
     currents_ua: AmplifierCurrents
     finger_um: float
     switches: SwitchModels
-    wiring_ff: GateWiring
+    wiring_ff: AmplifierWiring
     budgets: AmplifierBudgets
 
 
@@ -543,7 +549,7 @@ def _build(path, data):
             currents_ua=AmplifierCurrents(**amplifier["currents_ua"]),
             finger_um=amplifier["finger_um"],
             switches=SwitchModels(**amplifier["switches"]),
-            wiring_ff=GateWiring(**amplifier["wiring_ff"]),
+            wiring_ff=AmplifierWiring(**amplifier["wiring_ff"]),
             budgets=AmplifierBudgets(**amplifier["budgets"]),
         ),
     )

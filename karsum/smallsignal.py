@@ -29,6 +29,7 @@ class StageValues:
     cf: float
     c_fgm: float
     r_switch: float
+    c_cz: float = 0.0
 
 
 def _admittance(values, frequency, mode):
@@ -50,6 +51,7 @@ def _admittance(values, frequency, mode):
     matrix[O1, D1] += values.gm3
     branch(O1, None, values.gds1 + values.gds3 + s * values.c_o1)
     branch(O1, CZ, 1 / values.rz)
+    branch(CZ, None, s * values.c_cz)
     branch(CZ, OUT, s * values.cc)
     branch(O1, OUT, s * values.cgd6)
 

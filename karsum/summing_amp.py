@@ -1,6 +1,7 @@
 """Summing amplifier sizing."""
 
 import math
+from dataclasses import dataclass, replace
 
 from . import equations, smallsignal
 from .circuit import Capacitor, Circuit, Port, Resistor, Sizing, Transistor
@@ -12,13 +13,36 @@ PORTS = [
     Port("fg_plus", "in"), Port("fg_minus", "in"), Port("reset", "in"), Port("vref", "in"), Port("ibias", "in"),
     Port("sum", "out"), Port("vdd", "inout"), Port("vss", "inout"),
 ]
+
+
+@dataclass(frozen=True)
+class Corner:
+    """A sign-off corner: the gm/ID tables' corner of its transistors, the kit's process and passives,
+    the temperature in C and the supply in V."""
+    table: str
+    process: str
+    passives: str
+    temperature: float
+    vdd: float
+
+
+# The specification's five corners, then the four crossings of its ranges. Tables exist at the
+# five, and the crossings take their transistors from the table of the same process and temperature.
 CORNERS = {
-    "tt": ("tt", "typical", 27.0),
-    "ss_cold": ("ss", "high", -40.0),
-    "ss_hot": ("ss", "high", 125.0),
-    "ff_cold": ("ff", "low", -40.0),
-    "ff_hot": ("ff", "low", 125.0),
+    "tt": Corner("tt", "tt", "typical", 27.0, 1.8),
+    "ss_cold": Corner("ss_cold", "ss", "high", -40.0, 1.8),
+    "ss_hot": Corner("ss_hot", "ss", "high", 125.0, 1.8),
+    "ff_cold": Corner("ff_cold", "ff", "low", -40.0, 1.8),
+    "ff_hot": Corner("ff_hot", "ff", "low", 125.0, 1.8),
+    "ss_m40c_1v80_low": Corner("ss_cold", "ss", "low", -40.0, 1.8),
+    "ss_125c_1v71_low": Corner("ss_hot", "ss", "low", 125.0, 1.71),
+    "ff_125c_1v71_high": Corner("ff_hot", "ff", "high", 125.0, 1.71),
+    "ff_m40c_1v80_high": Corner("ff_cold", "ff", "high", -40.0, 1.8),
 }
+TABLE_CORNERS = sorted({corner.table for corner in CORNERS.values()})
+# Wiring of the amplifier's nodes in the model of its schematic
+NO_WIRING = dict.fromkeys(["fg_plus", "fg_minus", "d1", "o1", "sum", "cz", "cz_sum"], 0.0)
+
 
 # Kit facts used by the rules
 AVT_N_MV_UM = 3.356           # sw_mm_vth0 of nfet_01v8, the threshold spread of one device
@@ -32,13 +56,23 @@ MIM_MIN_SIDE = 2.0            # the MIM generator's smallest unit
 BIAS_LENGTH = 1.0             # diode, tail and sink share one length so that their ratios hold
 LOAD_LENGTH = 1.0
 SECOND_STAGE_LENGTH = 0.5     # short, to keep the first stage's output pole away from the crossover
+# M6 must keep this much of its source-drain voltage above VDSAT with sum 3 levels above vref at
+# the lowest supply, or its output conductance climbs and the open-loop gain falls at S = +3.
+SWING_MARGIN_V = 0.28
+# The reset margin that the loop model must predict above its budget, over the nine corners with
+# the extracted wiring: 3 degrees for wire resistance and 5 for the model's own error, which reads
+# about 4 degrees high at 1.71 V because the switch table holds on-resistance at 1.8 V only.
+RESET_MARGIN_SPARE_DEG = 8.0
+CC_STEP_UM = 0.1
+MAX_CC_STEPS = 60
 MAX_BIAS_FINGERS = 8
 MAX_PAIR_FINGERS = 24
 # The tail must stay saturated with this much to spare, for mismatch and for the extracted wiring.
 HEADROOM_MARGIN_V = 0.02
-# The switches get half of the reset after the inputs return. The op-amp's own recovery from the
-# last evaluation takes the other half, and each switch settles its kick to a tenth of the bar.
-SWITCH_SHARE = 0.5
+# The switches settle within a third of the reset after the inputs return, and each settles its kick
+# to a tenth of the bar. The op-amp's own recovery takes the rest, and the third rather than a half
+# keeps SW2's pole-zero pair with Cf well above the reset loop's crossover at the slow corners.
+SWITCH_SHARE = 0.33
 SWITCH_RESIDUE_SHARE = 0.1
 CLOCK_WIDTH = 0.84
 # Drain junction per um of width, taken from the minimum-length switch devices
@@ -67,21 +101,25 @@ class Rules:
     """The description's values that the rules use, in volts, amperes and farads."""
 
     def __init__(self, description, nfet, pfet, switches):
+        self.description = description
         self.nfet, self.pfet, self.switches = nfet, pfet, switches
-        amplifier = description.amplifier
+        amplifier = self.amplifier = description.amplifier
+        self.budgets = amplifier.budgets
         self.finger = amplifier.finger_um
         for table in (nfet, pfet):
             if abs(table.width_um - self.finger) > 1e-9:
                 raise KarsumError(f"amplifier.finger_um is {self.finger:g} um, but {table.source} is tabled "
                                   f"at W = {table.width_um:g} um, and per-um values hold only at that width")
-            for corner in CORNERS:
+            for corner in TABLE_CORNERS:
                 if corner not in table.corners:
                     raise KarsumError(f"{table.source} has no corner {corner}")
+        self.wiring = {name: value * 1e-15 for name, value in vars(amplifier.wiring_ff).items()}
         self.n_model = "sky130_fd_pr__" + amplifier.switches.n_model
         self.p_model = "sky130_fd_pr__" + amplifier.switches.p_model
         currents = amplifier.currents_ua
         self.tail = currents.tail * 1e-6
         self.second = currents.second_stage * 1e-6
+        self.side = self.tail / 2
         self.tail_ratio = round(currents.tail / currents.bias)
         self.second_ratio = round(currents.second_stage / currents.bias)
 
@@ -93,11 +131,28 @@ class Rules:
         self.sum_inputs = self.weights.total * self.unit
         self.cf = stage.feedback_units * self.unit
         self.ratio = float(equations.ideal_gain(digit))
+        self.vdd = description.supply.vdd
         self.vref = description.supply.vref
         self.level = description.level_step_v
         self.output_swing = digit.digit_max * self.level
         self.gate_swing = self.output_swing / self.ratio
         self.load = stage.load.sum_max_pf * 1e-12
+
+    def widths(self, sizes, group):
+        counts = {"pair": sizes.pair_count, "bias": sizes.bias_count, "load": sizes.load_count,
+                  "second": sizes.second_count}
+        return counts[group] * self.finger
+
+    def ron_um(self, table_corner):
+        return parallel_ohm_um(self.switches, table_corner, self.n_model, self.p_model)
+
+    def off_per_um(self, table_corner):
+        return self.switches.off_cap_f_per_um(table_corner, self.n_model) \
+            + self.switches.off_cap_f_per_um(table_corner, self.p_model)
+
+    def poly_corner(self, corner):
+        at = CORNERS[corner]
+        return at.passives, at.temperature, at.process
 
 
 def pair_source(table, corner, length, width, current, gate):
@@ -119,24 +174,67 @@ def c0_of(point):
     return equations.c0_of_gate(point.cgs, point.cgd, point.cgb, point.gm, point.gmb)
 
 
+@dataclass
+class Sizes:
+    """The sized amplifier as the rules build it up, in um, A and F."""
+    pair_length: float = 0.0
+    pair_count: int = 0
+    bias_count: int = 0
+    load_count: int = 0
+    second_count: int = 0
+    sw1: float = 0.0
+    sw2: float = 0.0
+    ce_units: int = 0
+    trim_side: float = 0.0
+    cc_side: float = 0.0
+    rz_length: float = 0.0
+
+
 def size(description, nfet=None, pfet=None, switches=None):
     nfet = nfet or GmidTable.load(NFET_TABLE)
     pfet = pfet or GmidTable.load(PFET_TABLE)
     switches = switches or SwitchTable.load()
     rules = Rules(description, nfet, pfet, switches)
-    amplifier = description.amplifier
-    budgets = amplifier.budgets
-    finger = rules.finger
     sizing = Sizing(Circuit(CELL, list(PORTS), floating=["fg_plus", "fg_minus"],
                             unit_capacitor={"model": description.summing_stage.unit_capacitor.model,
                                             "w": description.summing_stage.unit_capacitor.w_um,
                                             "l": description.summing_stage.unit_capacitor.l_um}))
-    side = rules.tail / 2
-    low_gate = rules.vref - rules.gate_swing
+    sizes = Sizes()
+    found = {}
+    found.update(pair_rule(rules, sizes, sizing))
+    found.update(second_stage_rule(rules, sizes, sizing, found))
+    found.update(load_rule(rules, sizes, sizing, found))
+    found.update(switch_rule(rules, sizes, sizing, found))
+    found.update(feedback_rule(rules, sizes, sizing, found))
+    found.update(miller_rule(rules, sizes, sizing, found))
+    sizing.add("clock chain", f"six inverters of {CLOCK_WIDTH:g}/{2 * CLOCK_WIDTH:g} um, L {MIN_LENGTH:g} um",
+               "reset to phi2_n and phi2 for SW2, two delay stages, then phi1_n and phi1 for SW1, so that SW2 "
+               "is off before SW1 starts to open and both are off well before the inputs move; twice the "
+               "minimum width, because each phase carries about 8 fF of wiring in the layout")
 
-    # input pair and tail: the pair with the least C0 whose tail saturates at ss_cold and whose
-    # threshold spread meets its share of the offset budget
-    pair_share_mv = budgets.offset_3sigma_mv / math.sqrt(2)
+    sizing.model = LoopModel(rules, sizes)
+    for corner in CORNERS:
+        sizing.corners[corner] = sizing.model.figures(corner)
+        sizing.corners[corner]["reset_pm_schematic_deg"] = sizing.model.figures(corner, extracted=False)["reset_pm_deg"]
+        reset_margin = sizing.corners[corner]["reset_pm_deg"]
+        evaluation_margin = sizing.corners[corner]["evaluation_pm_deg"]
+        if reset_margin < rules.budgets.phase_margin_reset_deg \
+                or evaluation_margin < rules.budgets.phase_margin_evaluation_deg:
+            sizing.notes.append(f"At {corner} the predicted phase margin is {reset_margin:.1f} degrees in reset "
+                                f"and {evaluation_margin:.1f} in evaluation, against "
+                                f"{rules.budgets.phase_margin_reset_deg:g} and "
+                                f"{rules.budgets.phase_margin_evaluation_deg:g}.")
+    predicted_figures(rules, sizes, sizing, found)
+    _netlist(sizing, rules, sizes)
+    sizing.network = dict(ce_units=sizes.ce_units, trim_side=sizes.trim_side)
+    return sizing
+
+
+def pair_rule(rules, sizes, sizing):
+    """Input pair and tail: the least C0 whose tail saturates at ss_cold and whose spread meets its share."""
+    nfet, finger = rules.nfet, rules.finger
+    pair_share_mv = rules.budgets.offset_3sigma_mv / math.sqrt(2)
+    low_gate = rules.vref - rules.gate_swing
     candidates = []
     for length in nfet.lengths:
         for count in range(1, MAX_PAIR_FINGERS + 1):
@@ -145,7 +243,7 @@ def size(description, nfet=None, pfet=None, switches=None):
             if 3 * sigma > pair_share_mv:
                 continue
             try:
-                source, _ = pair_source(nfet, "ss_cold", length, width, side, low_gate)
+                source, _ = pair_source(nfet, "ss_cold", length, width, rules.side, low_gate)
             except KarsumError:
                 continue
             for bias_count in range(1, MAX_BIAS_FINGERS + 1):
@@ -154,19 +252,18 @@ def size(description, nfet=None, pfet=None, switches=None):
                     break
             else:
                 continue
-            _, typical = pair_source(nfet, "tt", length, width, side, rules.vref)
+            _, typical = pair_source(nfet, "tt", length, width, rules.side, rules.vref)
             candidates.append((c0_of(typical), length, count, bias_count, source, tail.vdsat, sigma))
             break
     if not candidates:
         raise KarsumError(f"no tabled pair length and width keeps the tail saturated at ss_cold with "
                           f"{HEADROOM_MARGIN_V * 1000:g} mV to spare and the pair's offset within "
                           f"{pair_share_mv:.1f} mV (3 sigma)")
-    c0_pair, pair_length, pair_count, bias_count, low_source, tail_vdsat, pair_sigma = min(candidates)
-    pair_width = pair_count * finger
-    bias_width = bias_count * finger
-    sizing.add("input pair M1, M2", f"W {pair_width:g} um ({pair_count} x {finger:g}), L {pair_length:g} um, "
-               f"{side * 1e6:g} uA each",
-               f"least C0 of the tabled lengths with 3 sqrt(2) Avt / sqrt(W L) = {3 * pair_sigma:.1f} mV "
+    c0_pair, sizes.pair_length, sizes.pair_count, sizes.bias_count, low_source, tail_vdsat, sigma = min(candidates)
+    pair_width, bias_width = rules.widths(sizes, "pair"), rules.widths(sizes, "bias")
+    sizing.add("input pair M1, M2", f"W {pair_width:g} um ({sizes.pair_count} x {finger:g}), "
+               f"L {sizes.pair_length:g} um, {rules.side * 1e6:g} uA each",
+               f"least C0 of the tabled lengths with 3 sqrt(2) Avt / sqrt(W L) = {3 * sigma:.1f} mV "
                f"<= {pair_share_mv:.1f} mV (half the offset budget in squares) and the tail saturated at "
                f"ss_cold with the gates at {low_gate:.3f} V (3 levels at the gate below vref)")
     sizing.add("bias diode MB, tail MT, sink M7",
@@ -175,44 +272,68 @@ def size(description, nfet=None, pfet=None, switches=None):
                f"fewest fingers whose tail VDSAT at ss_cold ({tail_vdsat * 1000:.1f} mV) lies "
                f"{HEADROOM_MARGIN_V * 1000:g} mV or more below the common source ({low_source * 1000:.1f} mV); "
                f"tail and sink repeat the diode {rules.tail_ratio} and {rules.second_ratio} times")
+    pair_tt = pair_source(nfet, "tt", sizes.pair_length, pair_width, rules.side, rules.vref)[1]
+    return dict(c0_pair=c0_pair, pair_sigma=sigma, low_source=low_source, tail_vdsat=tail_vdsat,
+                low_gate=low_gate, pair_tt=pair_tt)
 
-    # loads: the fewest fingers that keep pair and loads within the offset budget
-    pair_tt = pair_source(nfet, "tt", pair_length, pair_width, side, rules.vref)[1]
-    for load_count in range(1, MAX_PAIR_FINGERS + 1):
-        load_width = load_count * finger
-        load_tt = pfet.at_current("tt", LOAD_LENGTH, load_width, side)
-        load_sigma = math.sqrt(2) * AVT_P_MV_UM / math.sqrt(load_width * LOAD_LENGTH) * load_tt.gm / pair_tt.gm
-        total_sigma = math.hypot(pair_sigma, load_sigma)
-        if 3 * total_sigma <= budgets.offset_3sigma_mv:
+
+def second_stage_rule(rules, sizes, sizing, found):
+    """Second stage: the fewest fingers that leave M6 saturated with margin at the top of the swing."""
+    lowest = min(corner.vdd for corner in CORNERS.values())
+    scale = lowest / rules.vdd
+    headroom = scale * (rules.vdd - rules.vref - rules.output_swing)
+    for count in range(1, 4 * MAX_PAIR_FINGERS + 1):
+        width = count * rules.finger
+        points = {corner: rules.pfet.at_current(corner, SECOND_STAGE_LENGTH, width, rules.second)
+                  for corner in TABLE_CORNERS}
+        worst = max(points, key=lambda corner: points[corner].vdsat)
+        if headroom - points[worst].vdsat >= SWING_MARGIN_V:
             break
     else:
-        raise KarsumError(f"no load width keeps the pair and loads within {budgets.offset_3sigma_mv:g} mV")
-    sizing.add("loads M3, M4", f"W {load_width:g} um ({load_count} x {finger:g}), L {LOAD_LENGTH:g} um",
-               f"fewest fingers with 3 sqrt(pair^2 + (sqrt(2) Avt_p / sqrt(W L) x gm3/gm1)^2) = "
-               f"{3 * total_sigma:.1f} mV <= {budgets.offset_3sigma_mv:g} mV")
+        raise KarsumError(f"no width of M6 leaves {SWING_MARGIN_V:g} V above VDSAT at the top of the swing")
+    sizes.second_count = count
+    second_tt = points["tt"]
+    sizing.add("second stage M6", f"W {width:g} um ({count} x {rules.finger:g}), L {SECOND_STAGE_LENGTH:g} um, "
+               f"{rules.second * 1e6:g} uA",
+               f"fewest fingers with VSD - VDSAT >= {SWING_MARGIN_V:g} V at sum = vref + 3 levels and "
+               f"vdd = {lowest:g} V ({headroom:.3f} V - {points[worst].vdsat:.3f} V at {worst})")
+    return dict(second_tt=second_tt)
 
-    # second stage at the loads' own VSG, so that the first stage rests balanced
-    best = None
-    for count in range(1, 4 * MAX_PAIR_FINGERS + 1):
-        point = pfet.at_current("tt", SECOND_STAGE_LENGTH, count * finger, rules.second)
-        difference = abs(point.vgs - load_tt.vgs)
-        if best is None or difference < best[0]:
-            best = (difference, count, point)
-    _, second_count, second_tt = best
-    second_width = second_count * finger
-    sizing.add("second stage M6", f"W {second_width:g} um ({second_count} x {finger:g}), "
-               f"L {SECOND_STAGE_LENGTH:g} um, {rules.second * 1e6:g} uA",
-               f"VSG nearest the loads' {load_tt.vgs:.3f} V at tt ({second_tt.vgs:.3f} V), so that the first "
-               "stage's output rests where the mirror puts it")
 
-    # reset switches: each settles its own kick within its share of the reset
-    window = (description.timing.reset_ns - description.timing.input_return_ns) * 1e-9
-    residue = budgets.reset_residue_mv * 1e-3 * SWITCH_RESIDUE_SHARE
-    worst_corner = max(CORNERS, key=lambda corner: parallel_ohm_um(switches, corner, rules.n_model,
-                                                                     rules.p_model))
-    ron_um = parallel_ohm_um(switches, worst_corner, rules.n_model, rules.p_model)
+def load_rule(rules, sizes, sizing, found):
+    """Loads: at M6's VSG, so that the first stage rests balanced, and within the offset budget."""
+    budget = rules.budgets.offset_3sigma_mv
+    second_vsg = found["second_tt"].vgs
+    fits = []
+    for count in range(1, MAX_PAIR_FINGERS + 1):
+        width = count * rules.finger
+        load_tt = rules.pfet.at_current("tt", LOAD_LENGTH, width, rules.side)
+        load_sigma = math.sqrt(2) * AVT_P_MV_UM / math.sqrt(width * LOAD_LENGTH) * load_tt.gm / found["pair_tt"].gm
+        total_sigma = math.hypot(found["pair_sigma"], load_sigma)
+        if 3 * total_sigma <= budget:
+            fits.append((abs(load_tt.vgs - second_vsg), count, load_tt, total_sigma))
+    if not fits:
+        raise KarsumError(f"no load width keeps the pair and loads within {budget:g} mV")
+    _, count, load_tt, total_sigma = min(fits)
+    sizes.load_count = count
+    width = count * rules.finger
+    sizing.add("loads M3, M4", f"W {width:g} um ({count} x {rules.finger:g}), L {LOAD_LENGTH:g} um",
+               f"VSG nearest M6's {second_vsg:.3f} V at tt ({load_tt.vgs:.3f} V), so that the first stage's "
+               f"output rests where the mirror puts it, of the widths with 3 sqrt(pair^2 + (sqrt(2) Avt_p / "
+               f"sqrt(W L) x gm3/gm1)^2) <= {budget:g} mV ({3 * total_sigma:.1f} mV)")
+    return dict(load_tt=load_tt, total_sigma=total_sigma)
+
+
+def switch_rule(rules, sizes, sizing, found):
+    """Reset switches: each settles its own kick within its share of the reset."""
+    switches = rules.switches
+    window = (rules.description.timing.reset_ns - rules.description.timing.input_return_ns) * 1e-9
+    residue = rules.budgets.reset_residue_mv * 1e-3 * SWITCH_RESIDUE_SHARE
+    worst_corner = max(TABLE_CORNERS, key=lambda corner: rules.ron_um(corner))
+    ron_um = rules.ron_um(worst_corner)
     high = equations.mim_capacitance_ff(1, 1, "high") / equations.mim_capacitance_ff(1, 1)
-    c0_estimate = c0_pair + amplifier.wiring_ff.fg_minus * 1e-15
+    c0_pair = found["c0_pair"]
+    c0_estimate = c0_pair + rules.wiring["fg_minus"]
     ce_estimate = rules.cf * (rules.ratio / (rules.sum_inputs / (rules.sum_inputs + c0_estimate)) - 1) - c0_estimate
     cf_kick = rules.output_swing - rules.gate_swing
     gate_kick = (rules.weights.x + rules.weights.y) * rules.unit / rules.sum_inputs * rules.output_swing
@@ -223,147 +344,201 @@ def size(description, nfet=None, pfet=None, switches=None):
 
     # SW2 opens first, so its charge is taken back through Cf while SW1 still holds fg_plus
     injection_ratio = (rules.sum_inputs + c0_pair) / (rules.cf + ce_estimate + c0_estimate)
-    sw2 = snap(max(sw2_settle, sw1_settle / injection_ratio))
-    sw1 = snap(sw2 * injection_ratio)
-    sizing.add("SW2 (sum to fg_minus)", f"{sw2} um n and p, L {switches.length_um(rules.n_model):g} and "
+    sizes.sw2 = snap(max(sw2_settle, sw1_settle / injection_ratio))
+    sizes.sw1 = snap(sizes.sw2 * injection_ratio)
+    sizing.add("SW2 (sum to fg_minus)", f"{sizes.sw2} um n and p, L {switches.length_um(rules.n_model):g} and "
                f"{switches.length_um(rules.p_model):g} um",
                f"R_on (Cf + Ce + C0-) ln({cf_kick * 1000:.0f} mV / {residue * 1000:g} mV) <= {SWITCH_SHARE:g} x "
                f"{window * 1e9:g} ns, with R_on = {ron_um / 1e3:.1f} kOhm um at {worst_corner} and the "
                f"capacitors high; needs {sw2_settle:.2f} um, or SW1's width over the injection ratio")
-    sizing.add("SW1 (fg_plus to vref)", f"{sw1} um n and p",
+    sizing.add("SW1 (fg_plus to vref)", f"{sizes.sw1} um n and p",
                f"SW2 x (sum(Cin) + C0+) / (Cf + Ce + C0-) = {injection_ratio:.2f}, the ratio that cancels the "
                f"two injections at sum when SW2 opens first; settling {gate_kick * 1000:.0f} mV alone needs "
                f"{sw1_settle:.2f} um")
+    return {}
 
-    # gate capacitances with the switches' own terminals and the wiring estimate
-    off = {corner: switches.off_cap_f_per_um(corner, rules.n_model) + switches.off_cap_f_per_um(corner, rules.p_model)
-           for corner in CORNERS}
-    c0_plus = c0_pair + sw1 * off["tt"] + amplifier.wiring_ff.fg_plus * 1e-15
-    c0_minus = c0_pair + sw2 * off["tt"] + amplifier.wiring_ff.fg_minus * 1e-15
+
+def feedback_rule(rules, sizes, sizing, found):
+    """Ce as whole units and one trim capacitor of another size, from the gate capacitances at tt."""
+    c0_pair, off = found["c0_pair"], rules.off_per_um("tt")
+    c0_plus = c0_pair + sizes.sw1 * off + rules.wiring["fg_plus"]
+    c0_minus = c0_pair + sizes.sw2 * off + rules.wiring["fg_minus"]
     gamma = equations.gamma(rules.sum_inputs, c0_plus)
-    alpha = pair_tt.gm / (pair_tt.gm + pair_tt.gmb)
-
-    # Ce as whole units and one trim capacitor of another size
     ce = equations.solve_ce(rules.cf, gamma, c0_minus, rules.ratio)
     trim_min = equations.mim_capacitance_ff(MIM_MIN_SIDE, MIM_MIN_SIDE) * 1e-15
-    ce_units = int((ce - trim_min) // rules.unit)
-    if ce_units < 0:
+    sizes.ce_units = int((ce - trim_min) // rules.unit)
+    if sizes.ce_units < 0:
         raise KarsumError(f"Ce would be {ce * 1e15:.1f} fF, below the smallest trim capacitor")
-    trim_side = equations.mim_side_um((ce - ce_units * rules.unit) * 1e15)
-    trim = equations.mim_capacitance_ff(trim_side, trim_side) * 1e-15
-    ce_drawn = ce_units * rules.unit + trim
-    sizing.add("Cf", f"{description.summing_stage.feedback_units} units", "the description's feedback units")
-    sizing.add("Ce", f"{ce_units} units and a {trim_side:g} x {trim_side:g} um trim ({trim * 1e15:.2f} fF)",
+    sizes.trim_side = equations.mim_side_um((ce - sizes.ce_units * rules.unit) * 1e15)
+    trim = equations.mim_capacitance_ff(sizes.trim_side, sizes.trim_side) * 1e-15
+    ce_drawn = sizes.ce_units * rules.unit + trim
+    sizing.add("Cf", f"{rules.description.summing_stage.feedback_units} units", "the description's feedback units")
+    sizing.add("Ce", f"{sizes.ce_units} units and a {sizes.trim_side:g} x {sizes.trim_side:g} um trim "
+               f"({trim * 1e15:.2f} fF)",
                f"Ce = Cf (ratio / gamma - 1) - C0- = {ce * 1e15:.2f} fF with ratio {rules.ratio:.4f}, "
                f"gamma {gamma:.4f} and C0- {c0_minus * 1e15:.2f} fF")
     beta = rules.cf / (rules.cf + ce_drawn + c0_minus)
+    return dict(c0_plus=c0_plus, c0_minus=c0_minus, gamma=gamma, ce=ce, trim=trim, ce_drawn=ce_drawn, beta=beta)
 
-    # Miller capacitor from the linear settling line, and the nulling resistor onto p2
+
+def miller_rule(rules, sizes, sizing, found):
+    """Miller capacitor: the settling line's Cc, grown until the reset loop keeps its margin at every corner."""
+    budgets = rules.budgets
     settling_gbw = math.log(rules.output_swing / (budgets.settling_residue_mv * 1e-3)) / (
-        2 * math.pi * beta * budgets.linear_settling_ns * 1e-9)
-    cc_target = pair_tt.gm / (2 * math.pi * settling_gbw)
-    cc_side = equations.mim_side_um(cc_target * 1e15)
-    cc = equations.mim_capacitance_ff(cc_side, cc_side) * 1e-15
-    junction_n = switches.off_cap_f_per_um("tt", "sky130_fd_pr__" + JUNCTION_MODEL["n"])
-    junction_p = switches.off_cap_f_per_um("tt", "sky130_fd_pr__" + JUNCTION_MODEL["p"])
-    c_out = rules.load + rules.cf * (ce_drawn + c0_minus) / (rules.cf + ce_drawn + c0_minus) \
-        + bias_width * rules.second_ratio * junction_n + second_width * junction_p
-    rz_target = (1 + c_out / cc) / second_tt.gm
-    rz_length = equations.poly_length_um(rz_target, RESISTOR_WIDTH)
-    rz = equations.poly_resistance_ohm(RESISTOR_WIDTH, rz_length)
-    sizing.add("Cc", f"{cc_side:g} x {cc_side:g} um MIM ({cc * 1e15:.0f} fF)",
-               f"gm1 / (2 pi GBW) with GBW = ln({rules.output_swing * 1000:.0f} mV / "
-               f"{budgets.settling_residue_mv:g} mV) / (2 pi beta {budgets.linear_settling_ns:g} ns) = "
-               f"{settling_gbw / 1e6:.1f} MHz, beta = {beta:.3f}")
-    sizing.add("Rz", f"res_high_po W {RESISTOR_WIDTH:g} um, L {rz_length:g} um ({rz / 1e3:.2f} kOhm)",
-               f"(1 + C_out / Cc) / gm6 = {rz_target / 1e3:.2f} kOhm, which puts the zero on the output pole; "
-               f"C_out = {c_out * 1e15:.0f} fF")
-    sizing.add("clock chain", f"six inverters of {CLOCK_WIDTH:g}/{2 * CLOCK_WIDTH:g} um, L {MIN_LENGTH:g} um",
-               "reset to phi2_n and phi2 for SW2, two delay stages, then phi1_n and phi1 for SW1, so that SW2 "
-               "is off before SW1 starts to open and both are off well before the inputs move; twice the "
-               "minimum width, because each phase carries about 8 fF of wiring in the layout")
+        2 * math.pi * found["beta"] * budgets.linear_settling_ns * 1e-9)
+    settling_side = equations.mim_side_um(found["pair_tt"].gm / (2 * math.pi * settling_gbw) * 1e15)
+    target = budgets.phase_margin_reset_deg + RESET_MARGIN_SPARE_DEG
 
-    # corner values of the small-signal model
-    for corner, (process, passives, temperature) in CORNERS.items():
-        source = pair_source(nfet, corner, pair_length, pair_width, side, rules.vref)[0]
-        pair = nfet.at_current(corner, pair_length, pair_width, side, vsb=source)
-        load = pfet.at_current(corner, LOAD_LENGTH, load_width, side)
-        second = pfet.at_current(corner, SECOND_STAGE_LENGTH, second_width, rules.second)
-        sink = nfet.at_current(corner, BIAS_LENGTH, bias_width * rules.second_ratio, rules.second)
-        junction_n = switches.off_cap_f_per_um(corner, "sky130_fd_pr__" + JUNCTION_MODEL["n"])
-        junction_p = switches.off_cap_f_per_um(corner, "sky130_fd_pr__" + JUNCTION_MODEL["p"])
-        scale = equations.mim_capacitance_ff(description.summing_stage.unit_capacitor.w_um,
-                                             description.summing_stage.unit_capacitor.l_um, passives) \
-            / equations.mim_capacitance_ff(description.summing_stage.unit_capacitor.w_um,
-                                           description.summing_stage.unit_capacitor.l_um)
-        trim_corner = equations.mim_capacitance_ff(trim_side, trim_side, passives) * 1e-15
-        cc_corner = equations.mim_capacitance_ff(cc_side, cc_side, passives) * 1e-15
-        c0_corner = c0_of(pair) + sw2 * off[corner] + amplifier.wiring_ff.fg_minus * 1e-15
-        cf_corner = rules.cf * scale
-        c_fgm = ce_units * rules.unit * scale + trim_corner + c0_corner
-        values = smallsignal.StageValues(
-            gm1=pair.gm, gds1=pair.gds, gm3=load.gm, gds3=load.gds,
-            c_d1=2 * (load.cgs + load.cgb) + load.cgd + pair_width * junction_n + load_width * junction_p,
-            c_o1=second.cgs + second.cgb + load.cgd + pair.cgd
-            + pair_width * junction_n + load_width * junction_p,
-            gm6=second.gm, gds_out=second.gds + sink.gds, cgd6=second.cgd,
-            c_out=rules.load + bias_width * rules.second_ratio * junction_n + second_width * junction_p,
-            cc=cc_corner,
-            rz=equations.poly_resistance_ohm(RESISTOR_WIDTH, rz_length, passives, temperature, process),
-            cf=cf_corner, c_fgm=c_fgm,
-            r_switch=parallel_ohm_um(switches, corner, rules.n_model, rules.p_model) / sw2)
-        reset_ugf, reset_margin = smallsignal.phase_margin(values, "reset")
-        evaluation_ugf, evaluation_margin = smallsignal.phase_margin(values, "evaluation")
-        sizing.corners[corner] = {
-            "reset_ugf_mhz": reset_ugf / 1e6, "reset_pm_deg": reset_margin,
-            "evaluation_ugf_mhz": evaluation_ugf / 1e6, "evaluation_pm_deg": evaluation_margin,
-            "gbw_mhz": smallsignal.gain_bandwidth(values) / 1e6,
-            "open_loop_gain_db": smallsignal.dc_gain_db(values),
-            "pole_zero_ns": (values.r_switch * cf_corner * 1e9, values.r_switch * (cf_corner + c_fgm) * 1e9),
-            "pair_source_mv": source * 1000,
-        }
-        if reset_margin < budgets.phase_margin_reset_deg or evaluation_margin < budgets.phase_margin_evaluation_deg:
-            sizing.notes.append(f"At {corner} the predicted phase margin is {reset_margin:.1f} degrees in reset "
-                                f"and {evaluation_margin:.1f} in evaluation, against {budgets.phase_margin_reset_deg:g} "
-                                f"and {budgets.phase_margin_evaluation_deg:g}.")
+    # step Cc up, each side with its own Rz, until the least reset margin reaches the target
+    for step in range(MAX_CC_STEPS + 1):
+        sizes.cc_side = round(settling_side + step * CC_STEP_UM, 6)
+        nulling = nulling_rule(rules, sizes)
+        margins = {corner: smallsignal.phase_margin(stage_values(rules, sizes, corner, rules.wiring), "reset")[1]
+                   for corner in CORNERS}
+        least = min(margins, key=margins.get)
+        if margins[least] >= target:
+            break
+    else:
+        raise KarsumError(f"no Cc up to {sizes.cc_side:g} um square gives the reset loop {target:g} degrees at "
+                          f"every corner; the least is {margins[least]:.1f} degrees at {least}")
+    cc = equations.mim_capacitance_ff(sizes.cc_side, sizes.cc_side) * 1e-15
+    settling_cc = equations.mim_capacitance_ff(settling_side, settling_side)
+    sizing.add("Cc", f"{sizes.cc_side:g} x {sizes.cc_side:g} um MIM ({cc * 1e15:.0f} fF)",
+               f"the smallest side from {settling_side:g} um ({settling_cc:.0f} fF = gm1 / (2 pi GBW), GBW = "
+               f"ln({rules.output_swing * 1000:.0f} mV / {budgets.settling_residue_mv:g} mV) / (2 pi beta "
+               f"{budgets.linear_settling_ns:g} ns) = {settling_gbw / 1e6:.1f} MHz, beta = {found['beta']:.3f}) "
+               f"in steps of {CC_STEP_UM:g} um whose least reset margin over the {len(CORNERS)} corners, in the "
+               f"loop model with the wiring estimates and Rz below, reaches {budgets.phase_margin_reset_deg:g} + "
+               f"{RESET_MARGIN_SPARE_DEG:g} degrees ({margins[least]:.1f} at {least})")
+    rz = equations.poly_resistance_ohm(RESISTOR_WIDTH, sizes.rz_length)
+    length, corner, cancel, values = nulling
+    sizing.add("Rz", f"res_high_po W {RESISTOR_WIDTH:g} um, L {sizes.rz_length:g} um ({rz / 1e3:.2f} kOhm at tt)",
+               f"(1 + C_out / Cc) / gm6 = {cancel / 1e3:.2f} kOhm at {corner}, the corner that needs the longest "
+               f"resistor, so that the zero lies on or below the output pole at every corner; "
+               f"C_out = {values.c_out * 1e15:.0f} fF there")
+    return dict(cc=cc, rz=rz)
 
-    # predicted figures at tt
-    typical = sizing.corners["tt"]
+
+def nulling_rule(rules, sizes):
+    """Nulling resistor: the zero at or below the output pole at every corner."""
+    worst = None
+    for corner in CORNERS:
+        values = stage_values(rules, replace(sizes, rz_length=1.0), corner, rules.wiring)
+        cancel = (1 + values.c_out / values.cc) / values.gm6
+        unit = equations.poly_resistance_ohm(RESISTOR_WIDTH, 1.0, *rules.poly_corner(corner))
+        per_um = equations.poly_resistance_ohm(RESISTOR_WIDTH, 2.0, *rules.poly_corner(corner)) - unit
+        length = 1.0 + (cancel - unit) / per_um
+        if worst is None or length > worst[0]:
+            worst = (length, corner, cancel, values)
+    sizes.rz_length = math.ceil(worst[0] * 100 - 1e-6) / 100
+    return worst
+
+
+def stage_values(rules, sizes, corner, wiring):
+    """Small-signal values of the sized amplifier at one corner, with the given wiring in F per node."""
+    at = CORNERS[corner]
+    nfet, pfet, switches = rules.nfet, rules.pfet, rules.switches
+    pair_width, load_width = rules.widths(sizes, "pair"), rules.widths(sizes, "load")
+    second_width, sink_width = rules.widths(sizes, "second"), rules.widths(sizes, "bias") * rules.second_ratio
+    source = pair_source(nfet, at.table, sizes.pair_length, pair_width, rules.side, at.vdd / 2)[0]
+    pair = nfet.at_current(at.table, sizes.pair_length, pair_width, rules.side, vsb=source)
+    load = pfet.at_current(at.table, LOAD_LENGTH, load_width, rules.side)
+    second = pfet.at_current(at.table, SECOND_STAGE_LENGTH, second_width, rules.second)
+    sink = nfet.at_current(at.table, BIAS_LENGTH, sink_width, rules.second)
+    junction_n = switches.off_cap_f_per_um(at.table, "sky130_fd_pr__" + JUNCTION_MODEL["n"])
+    junction_p = switches.off_cap_f_per_um(at.table, "sky130_fd_pr__" + JUNCTION_MODEL["p"])
+    unit = rules.description.summing_stage.unit_capacitor
+    scale = equations.mim_capacitance_ff(unit.w_um, unit.l_um, at.passives) \
+        / equations.mim_capacitance_ff(unit.w_um, unit.l_um)
+    trim = equations.mim_capacitance_ff(sizes.trim_side, sizes.trim_side, at.passives) * 1e-15
+    cc = equations.mim_capacitance_ff(sizes.cc_side, sizes.cc_side, at.passives) * 1e-15
+    c0_minus = c0_of(pair) + sizes.sw2 * rules.off_per_um(at.table) + wiring["fg_minus"]
+    return smallsignal.StageValues(
+        gm1=pair.gm, gds1=pair.gds, gm3=load.gm, gds3=load.gds,
+        c_d1=2 * (load.cgs + load.cgb) + load.cgd + pair_width * junction_n + load_width * junction_p
+        + wiring["d1"],
+        c_o1=second.cgs + second.cgb + load.cgd + pair.cgd + pair_width * junction_n + load_width * junction_p
+        + wiring["o1"],
+        gm6=second.gm, gds_out=second.gds + sink.gds, cgd6=second.cgd,
+        c_out=rules.load + sink_width * junction_n + second_width * junction_p + wiring["sum"],
+        cc=cc + wiring["cz_sum"],
+        rz=equations.poly_resistance_ohm(RESISTOR_WIDTH, sizes.rz_length, *rules.poly_corner(corner)),
+        cf=rules.cf * scale, c_fgm=sizes.ce_units * rules.unit * scale + trim + c0_minus,
+        r_switch=rules.ron_um(at.table) / sizes.sw2,
+        c_cz=wiring["cz"])
+
+
+def corner_figures(rules, sizes, corner, wiring):
+    """The loop model's figures at one corner."""
+    values = stage_values(rules, sizes, corner, wiring)
+    reset_ugf, reset_margin = smallsignal.phase_margin(values, "reset")
+    evaluation_ugf, evaluation_margin = smallsignal.phase_margin(values, "evaluation")
+    at = CORNERS[corner]
+    source = pair_source(rules.nfet, at.table, sizes.pair_length, rules.widths(sizes, "pair"), rules.side,
+                         at.vdd / 2)[0]
+    return {
+        "reset_ugf_mhz": reset_ugf / 1e6, "reset_pm_deg": reset_margin,
+        "evaluation_ugf_mhz": evaluation_ugf / 1e6, "evaluation_pm_deg": evaluation_margin,
+        "gbw_mhz": smallsignal.gain_bandwidth(values) / 1e6,
+        "open_loop_gain_db": smallsignal.dc_gain_db(values),
+        "pole_zero_ns": (values.r_switch * values.cf * 1e9, values.r_switch * (values.cf + values.c_fgm) * 1e9),
+        "pair_source_mv": source * 1000,
+    }
+
+
+class LoopModel:
+    """The sized amplifier's small-signal loop at any corner, with the description's wiring estimates
+    (the extracted cell) or with none (the schematic)."""
+
+    def __init__(self, rules, sizes):
+        self.rules, self.sizes = rules, sizes
+
+    def wiring(self, extracted):
+        return self.rules.wiring if extracted else NO_WIRING
+
+    def values(self, corner, extracted=True):
+        return stage_values(self.rules, self.sizes, corner, self.wiring(extracted))
+
+    def figures(self, corner, extracted=True):
+        return corner_figures(self.rules, self.sizes, corner, self.wiring(extracted))
+
+
+def predicted_figures(rules, sizes, sizing, found):
+    typical = sizing.model.figures("tt", extracted=False)
+    beta = found["beta"]
     finite = 1 / (1 + 1 / (10 ** (typical["open_loop_gain_db"] / 20) * beta))
-    gain = equations.closed_loop_gain(gamma, ce_drawn, rules.cf, c0_minus) * finite
-    slew = rules.tail / cc
+    gain = equations.closed_loop_gain(found["gamma"], found["ce_drawn"], rules.cf, found["c0_minus"]) * finite
     supply = rules.tail + rules.second
+    off = rules.off_per_um("tt")
     sizing.figures.update({
-        "gamma": gamma, "closed_loop_gain": gain, "ideal_gain": rules.ratio, "beta": beta, "alpha": alpha,
-        "c0_pair_ff": c0_pair * 1e15, "c0_plus_ff": c0_plus * 1e15, "c0_minus_ff": c0_minus * 1e15,
-        "c0_plus_tables_ff": (c0_pair + sw1 * off["tt"]) * 1e15,
-        "c0_minus_tables_ff": (c0_pair + sw2 * off["tt"]) * 1e15,
-        "ce_ff": ce * 1e15, "ce_drawn_ff": ce_drawn * 1e15, "ce_units": ce_units, "trim_side_um": trim_side,
-        "trim_ff": trim * 1e15, "unit_ff": rules.unit * 1e15,
-        "gain_ratio": (ce_drawn + c0_minus) / rules.cf, "cf_ff": rules.cf * 1e15, "cc_ff": cc * 1e15, "rz_ohm": rz,
+        "gamma": found["gamma"], "closed_loop_gain": gain, "ideal_gain": rules.ratio, "beta": beta,
+        "alpha": found["pair_tt"].gm / (found["pair_tt"].gm + found["pair_tt"].gmb),
+        "c0_pair_ff": found["c0_pair"] * 1e15, "c0_plus_ff": found["c0_plus"] * 1e15,
+        "c0_minus_ff": found["c0_minus"] * 1e15,
+        "c0_plus_tables_ff": (found["c0_pair"] + sizes.sw1 * off) * 1e15,
+        "c0_minus_tables_ff": (found["c0_pair"] + sizes.sw2 * off) * 1e15,
+        "ce_ff": found["ce"] * 1e15, "ce_drawn_ff": found["ce_drawn"] * 1e15, "ce_units": sizes.ce_units,
+        "trim_side_um": sizes.trim_side, "trim_ff": found["trim"] * 1e15, "unit_ff": rules.unit * 1e15,
+        "gain_ratio": (found["ce_drawn"] + found["c0_minus"]) / rules.cf, "cf_ff": rules.cf * 1e15,
+        "cc_ff": found["cc"] * 1e15, "rz_ohm": found["rz"],
         "gbw_mhz": typical["gbw_mhz"], "open_loop_gain_db": typical["open_loop_gain_db"],
-        "supply_ua": supply * 1e6, "slew_v_per_us": slew * 1e-6,
+        "supply_ua": supply * 1e6, "slew_v_per_us": rules.tail / found["cc"] * 1e-6,
         "reset_pm_deg": typical["reset_pm_deg"], "evaluation_pm_deg": typical["evaluation_pm_deg"],
-        "tail_vdsat_ss_cold_mv": tail_vdsat * 1000, "pair_source_ss_cold_mv": low_source * 1000,
-        "offset_3sigma_mv": 3 * total_sigma, "gate_low_v": low_gate, "gate_high_v": rules.vref + rules.gate_swing,
-        "sw1_um": sw1, "sw2_um": sw2,
+        "tail_vdsat_ss_cold_mv": found["tail_vdsat"] * 1000, "pair_source_ss_cold_mv": found["low_source"] * 1000,
+        "offset_3sigma_mv": 3 * found["total_sigma"], "gate_low_v": found["low_gate"],
+        "gate_high_v": rules.vref + rules.gate_swing, "gate_levels": rules.gate_swing / rules.level,
+        "sw1_um": sizes.sw1, "sw2_um": sizes.sw2,
     })
-    if supply * 1e6 > amplifier.currents_ua.budget:
-        raise KarsumError(f"the amplifier draws {supply * 1e6:g} uA, over {amplifier.currents_ua.budget:g} uA")
-
-    _netlist(sizing, rules, dict(pair=(pair_width, pair_length, pair_count), bias=(bias_width, bias_count),
-                                 load=(load_width, load_count), second=(second_width, second_count),
-                                 sw1=sw1, sw2=sw2, cc_side=cc_side, rz_length=rz_length))
-    sizing.network = dict(ce_units=ce_units, trim_side=trim_side)
-    return sizing
+    if supply * 1e6 > rules.amplifier.currents_ua.budget:
+        raise KarsumError(f"the amplifier draws {supply * 1e6:g} uA, over {rules.amplifier.currents_ua.budget:g} uA")
 
 
 def _netlist(sizing, rules, sizes):
     circuit = sizing.circuit
-    pair_width, pair_length, pair_count = sizes["pair"]
-    bias_width, bias_count = sizes["bias"]
-    load_width, load_count = sizes["load"]
-    second_width, second_count = sizes["second"]
+    pair_width, pair_length, pair_count = rules.widths(sizes, "pair"), sizes.pair_length, sizes.pair_count
+    bias_width, bias_count = rules.widths(sizes, "bias"), sizes.bias_count
+    load_width, load_count = rules.widths(sizes, "load"), sizes.load_count
+    second_width, second_count = rules.widths(sizes, "second"), sizes.second_count
     n_switch = rules.n_model.replace("sky130_fd_pr__", "")
     p_switch = rules.p_model.replace("sky130_fd_pr__", "")
     n_length = rules.switches.length_um(rules.n_model)
@@ -380,10 +555,10 @@ def _netlist(sizing, rules, sizes):
         device("M3", "pfet_01v8", "d1", "d1", "vdd", load_width, LOAD_LENGTH, load_count, "load"),
         device("M4", "pfet_01v8", "o1", "d1", "vdd", load_width, LOAD_LENGTH, load_count, "load"),
         device("M6", "pfet_01v8", "sum", "o1", "vdd", second_width, SECOND_STAGE_LENGTH, second_count, "load"),
-        device("MSW1N", n_switch, "fg_plus", "phi1", "vref", sizes["sw1"], n_length, 1, "switch"),
-        device("MSW1P", p_switch, "fg_plus", "phi1_n", "vref", sizes["sw1"], p_length, 1, "switch"),
-        device("MSW2N", n_switch, "fg_minus", "phi2", "sum", sizes["sw2"], n_length, 1, "switch"),
-        device("MSW2P", p_switch, "fg_minus", "phi2_n", "sum", sizes["sw2"], p_length, 1, "switch"),
+        device("MSW1N", n_switch, "fg_plus", "phi1", "vref", sizes.sw1, n_length, 1, "switch"),
+        device("MSW1P", p_switch, "fg_plus", "phi1_n", "vref", sizes.sw1, p_length, 1, "switch"),
+        device("MSW2N", n_switch, "fg_minus", "phi2", "sum", sizes.sw2, n_length, 1, "switch"),
+        device("MSW2P", p_switch, "fg_minus", "phi2_n", "sum", sizes.sw2, p_length, 1, "switch"),
     ]
     chain = [("reset", "phi2_n"), ("phi2_n", "phi2"), ("phi2", "delay_1"), ("delay_1", "delay_2"),
              ("delay_2", "phi1_n"), ("phi1_n", "phi1")]
@@ -393,9 +568,9 @@ def _netlist(sizing, rules, sizes):
             device(f"MCP{index}", "pfet_01v8", output, gate, "vdd", 2 * CLOCK_WIDTH, MIN_LENGTH, 1, "clock"),
         ]
     circuit.capacitors.append(Capacitor("CC", "cap_mim_m3_1", "cz", "sum", 1, "compensation",
-                                        sizes["cc_side"], sizes["cc_side"]))
+                                        sizes.cc_side, sizes.cc_side))
     circuit.resistors.append(Resistor("RZ", "res_high_po", "o1", "cz", "vss", RESISTOR_WIDTH,
-                                      sizes["rz_length"], "compensation"))
+                                      sizes.rz_length, "compensation"))
 
 
 def network(sizing, array, generator):
@@ -406,7 +581,7 @@ def network(sizing, array, generator):
              f".param sa_gamma={figures['gamma']:.6g} sa_gain={figures['closed_loop_gain']:.6g} "
              f"sa_beta={figures['beta']:.6g}",
              f".param sa_tail_vdsat_ss_cold={figures['tail_vdsat_ss_cold_mv'] / 1000:.6g} "
-             f"sa_gate_low={figures['gate_low_v']:.6g} sa_gate_high={figures['gate_high_v']:.6g}",
+             f"sa_gate_levels={figures['gate_levels']:.6g}",
              ".subckt summing_amp_network fg_plus fg_minus sum vref x y carry_in_a carry_in_b "
              "carry_out_a_n carry_out_b_n"]
     for capacitor in array.capacitors:
@@ -426,19 +601,26 @@ def report(sizing, description, generator):
     for item, value, rule in sizing.rows:
         lines.append(f"| {item} | {value} | {rule} |")
     figures = sizing.figures
-    lines += ["", "## Predicted figures at tt", "", "| Figure | Value |", "|---|---|"]
+    lines += ["", "## Predicted figures at tt", "",
+              "The loop figures are the model's on the schematic, without wiring, as the schematic benches see them.",
+              "", "| Figure | Value |", "|---|---|"]
     for label, key, unit in PREDICTED:
         lines.append(f"| {label} | {figures[key]:.4g}{unit} |")
+    wiring = ", ".join(f"{name} {value:g} fF" for name, value in vars(description.amplifier.wiring_ff).items())
     lines += ["", "## Loop by corner", "",
-              "The small-signal model of the amplifier with the table values of each corner, the capacitors "
-              "and Rz at that corner's passives, and SW2's on resistance in the reset loop. The pole-zero pair "
-              "of SW2 and Cf is (1 + s R2 Cf) / (1 + s R2 (Cf + Ce + C0-)).", "",
-              "| Corner | Reset UGF | Reset margin | R2 Cf, R2 (Cf + Ce + C0-) | Evaluation UGF | Evaluation margin "
-              "| GBW | Open-loop gain | Pair source |",
-              "|---|---|---|---|---|---|---|---|---|"]
+              "The small-signal model of the amplifier with the transistors at the table of each corner's process "
+              "and temperature, the pair's source at that corner's vdd/2, the capacitors and Rz at the corner's own "
+              "passives, and SW2's on resistance in the reset loop. The pole-zero pair of SW2 and Cf is "
+              "(1 + s R2 Cf) / (1 + s R2 (Cf + Ce + C0-)). All columns but one carry the description's wiring "
+              f"estimates ({wiring}), which stand for the extracted cell; the schematic's reset margin leaves them "
+              "out.", "",
+              "| Corner | Reset UGF | Reset margin | Reset margin, schematic | R2 Cf, R2 (Cf + Ce + C0-) "
+              "| Evaluation UGF | Evaluation margin | GBW | Open-loop gain | Pair source |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     for corner, values in sizing.corners.items():
         zero, pole = values["pole_zero_ns"]
         lines.append(f"| {corner} | {values['reset_ugf_mhz']:.1f} MHz | {values['reset_pm_deg']:.1f} deg | "
+                     f"{values['reset_pm_schematic_deg']:.1f} deg | "
                      f"{zero:.2f} ns, {pole:.2f} ns | {values['evaluation_ugf_mhz']:.1f} MHz | "
                      f"{values['evaluation_pm_deg']:.1f} deg | {values['gbw_mhz']:.1f} MHz | "
                      f"{values['open_loop_gain_db']:.1f} dB | {values['pair_source_mv']:.0f} mV |")

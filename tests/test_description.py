@@ -14,7 +14,7 @@ from karsum.description import (
     Amplifier,
     AmplifierBudgets,
     AmplifierCurrents,
-    GateWiring,
+    AmplifierWiring,
     SwitchModels,
     load_description,
 )
@@ -153,7 +153,7 @@ def test_design_carries_the_amplifier(design):
         currents_ua=AmplifierCurrents(bias=10, tail=20, second_stage=50, budget=80),
         finger_um=5,
         switches=SwitchModels(n_model="nfet_01v8_lvt", p_model="pfet_01v8_lvt"),
-        wiring_ff=GateWiring(fg_plus=5, fg_minus=3),
+        wiring_ff=AmplifierWiring(fg_plus=5, fg_minus=3, d1=19.4, o1=27.7, sum=83.1, cz=2.8, cz_sum=21.2),
         budgets=AmplifierBudgets(
             step_settling_ns=40,
             linear_settling_ns=25,
@@ -475,8 +475,8 @@ def test_switch_model_given_a_number(tmp_path):
     assert "must be text" in error.reason
 
 
-@pytest.mark.parametrize("name", ["fg_plus", "fg_minus"])
-def test_gate_wiring_at_zero(tmp_path, name):
+@pytest.mark.parametrize("name", ["fg_plus", "fg_minus", "d1", "o1", "sum", "cz", "cz_sum"])
+def test_wiring_at_zero(tmp_path, name):
     description = load_description(load_edited(tmp_path, setter("amplifier", "wiring_ff", name, 0.0)))
     assert getattr(description.amplifier.wiring_ff, name) == 0.0
     error = refusal(load_edited(tmp_path, setter("amplifier", "wiring_ff", name, -0.01)))

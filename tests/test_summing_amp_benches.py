@@ -2,26 +2,19 @@
 
 import importlib.util
 import math
-import os
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from karsum import summing_amp
 from karsum.characterise import CORNERS
-from karsum.description import load_description
-from simulation import figures_of as shared_figures_of, ngspice as simulation_ngspice, run, size_and_netlist, tool
+from simulation import LOOP_SCRIPT, build_summing_amp, figures_of as shared_figures_of, \
+    ngspice as simulation_ngspice, run_loop_script as shared_run_loop_script, tool
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 BENCHES = ROOT / "benches"
-LOOP_SCRIPT = BENCHES / "summing_amp_loop.py"
-DESIGN = ROOT / "designs" / "sd4_digit.yaml"
-CELL = "summing_amp"
-PORTS = "fg_plus fg_minus reset vref ibias sum vdd vss"
 VDD = 1.8
 
 # Bench against sizing, loose enough for the small-signal model and tight enough for a factor of 2
@@ -355,14 +348,7 @@ def test_tian_probe_on_a_known_loop(tmp_path):
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("summing_amp")
-    library, netlist = size_and_netlist(folder, DESIGN, CELL, PORTS)
-    network = folder / "build" / "benches" / "summing_amp_network.spice"
-    assert network.is_file(), f"karsum size wrote no {network}"
-    description = load_description(DESIGN)
-    figures = summing_amp.size(description).figures
-
-    return {"folder": folder, "library": library, "netlist": netlist, "network": network, "figures": figures}
+    return build_summing_amp(tmp_path_factory.mktemp("summing_amp"))
 
 
 def models(built, corner="tt"):
@@ -382,12 +368,7 @@ def run_bench(built, bench, name):
 
 
 def run_loop_script(built, netlist, name):
-    folder = built["folder"] / name
-    folder.mkdir()
-    header = folder / "header.spice"
-    header.write_text(f"* loop probe at tt\n{models(built)}")
-    env = dict(os.environ, SIGNOFF_NETLIST=str(netlist), SIGNOFF_HEADER=str(header), SIGNOFF_DIR=str(folder))
-    result = run([sys.executable, LOOP_SCRIPT], built["folder"], env=env)
+    result = shared_run_loop_script(built, netlist, built["folder"] / name, f"* loop probe at tt\n{models(built)}")
     print(result.stdout)
     print(result.stderr)
     return result

@@ -1,16 +1,19 @@
 """Summing amplifier sizing tests."""
 
+import copy
 import dataclasses
 import math
 import re
 import shutil
 import subprocess
+from collections import namedtuple
 from pathlib import Path
 
 import pytest
 
 from karsum import equations, smallsignal, summing_amp
 from karsum.characterise import library as kit_library
+from karsum.circuit import Circuit, Sizing
 from karsum.description import load_description
 from karsum.errors import KarsumError
 from karsum.gmid import NFET_TABLE, PFET_TABLE, SWITCH_TABLE, GmidTable, SwitchTable
@@ -163,9 +166,16 @@ def test_finger_width_must_be_the_tables(description, tables):
 
 
 def test_margin_below_its_budget_is_noted(description, tables):
-    sizing = summing_amp.size(with_budgets(description, phase_margin_reset_deg=89.0), *tables)
+    # Raise the evaluation budget, because the Miller rule refuses a reset budget that it can't meet
+    budget = 89.0
+    sizing = summing_amp.size(with_budgets(description, phase_margin_evaluation_deg=budget), *tables)
     report = summing_amp.report(sizing, description, "test")
-    assert len(sizing.notes) == len(summing_amp.CORNERS)
+    below = [corner for corner, values in sizing.corners.items() if values["evaluation_pm_deg"] < budget]
+    print(f"evaluation margin below {budget:g} degrees at {', '.join(below)}")
+    assert 0 < len(below) < len(summing_amp.CORNERS)
+    assert len(sizing.notes) == len(below)
+    for corner in below:
+        assert any(note.startswith(f"At {corner} ") for note in sizing.notes), corner
     assert "predicted phase margin" in report
 
 
@@ -191,6 +201,354 @@ def test_switch_worst_corner_in_both_orders(tmp_path, description, tables, corne
     row = next(rule for item, _, rule in sizing.rows if item.startswith("SW2"))
     print(row)
     assert f"at {corner} " in row
+
+
+# Each rule alone
+
+RULES = ["pair_rule", "second_stage_rule", "load_rule", "switch_rule", "feedback_rule", "miller_rule"]
+Stage = namedtuple("Stage", "sizes found rows")
+
+
+def blank_sizing():
+    return Sizing(Circuit(summing_amp.CELL, list(summing_amp.PORTS)))
+
+
+@pytest.fixture(scope="module")
+def rules(description, tables):
+    return summing_amp.Rules(description, *tables)
+
+
+@pytest.fixture(scope="module")
+def stages(rules):
+    """The sizes and figures that each rule meets, in size()'s order, and all of them at the end."""
+    sizes, sizing, found = summing_amp.Sizes(), blank_sizing(), {}
+    stages = {}
+    for name in RULES:
+        stages[name] = Stage(dataclasses.replace(sizes), dict(found), {})
+        print(f"running {name}")
+        rule = getattr(summing_amp, name)
+        found.update(rule(rules, sizes, sizing) if name == "pair_rule" else rule(rules, sizes, sizing, found))
+    stages["end"] = Stage(sizes, found, {item: rule for item, _, rule in sizing.rows})
+    return stages
+
+
+def before(stages, name):
+    stage = stages[name]
+    return dataclasses.replace(stage.sizes), dict(stage.found), blank_sizing()
+
+
+def with_changes(rules, **changes):
+    changed = copy.copy(rules)
+    for name, value in changes.items():
+        setattr(changed, name, value)
+    return changed
+
+
+class ChangedTable:
+    """A gm/ID table whose devices of one length at one corner come out changed."""
+
+    def __init__(self, table, corner, length, change):
+        self.table, self.corner, self.length, self.change = table, corner, length, change
+
+    def __getattr__(self, name):
+        return getattr(self.table, name)
+
+    def at_current(self, corner, l_um, width_um, current_a, vsb=0.0):
+        point = self.table.at_current(corner, l_um, width_um, current_a, vsb)
+        if corner == self.corner and l_um == self.length:
+            return self.change(point)
+        return point
+
+
+@pytest.mark.parametrize("missing", ["ss_hot", "ff_cold"])
+def test_table_without_a_corner_fails(description, tables, missing):
+    nfet, pfet, switches = tables
+    short = ChangedTable(pfet, None, None, None)
+    short.corners = [corner for corner in pfet.corners if corner != missing]
+    with pytest.raises(KarsumError, match=f"has no corner {missing}"):
+        summing_amp.Rules(description, nfet, short, switches)
+
+
+def test_rules_alone_give_the_sizes_of_size(stages, sized):
+    print(stages["end"].sizes)
+    assert stages["end"].sizes == sized.model.sizes
+
+
+# Second stage
+
+def top_headroom(description):
+    """VSD of M6 with sum 3 levels above vref at the lowest supply, vref and the levels scaled with it."""
+    lowest = min(corner.vdd for corner in summing_amp.CORNERS.values())
+    digit, supply = description.signed_digit, description.supply
+    top = supply.vref * lowest / supply.vdd + digit.digit_max * equations.level_step(lowest, digit)
+    return lowest - top
+
+
+def swing_margin(rules, description, count):
+    """VSD - VDSAT of M6 at the top of the swing, and the corner of the largest VDSAT."""
+    vdsat = {corner: rules.pfet.at_current(corner, summing_amp.SECOND_STAGE_LENGTH, count * rules.finger,
+                                           rules.second).vdsat
+             for corner in summing_amp.TABLE_CORNERS}
+    worst = max(vdsat, key=vdsat.get)
+    return top_headroom(description) - vdsat[worst], worst
+
+
+def test_second_stage_is_the_fewest_fingers_with_its_margin(rules, stages, description):
+    sizes, found, sizing = before(stages, "second_stage_rule")
+    summing_amp.second_stage_rule(rules, sizes, sizing, found)
+    count = sizes.second_count
+    margin, worst = swing_margin(rules, description, count)
+    fewer = swing_margin(rules, description, count - 1)[0] if count > 1 else -math.inf
+    row = sizing.rows[-1][2]
+    print(f"{count} fingers leave {margin * 1000:.1f} mV at {worst}, one fewer {fewer * 1000:.1f} mV; {row}")
+    assert fewer < summing_amp.SWING_MARGIN_V <= margin
+    assert f"at {worst})" in row
+    assert "vdd = 1.71 V" in row
+
+
+@pytest.mark.parametrize("shift, added", [(-1e-4, 0), (1e-4, 1)])
+def test_swing_margin_either_side_of_the_chosen_count(monkeypatch, rules, stages, description, shift, added):
+    chosen = stages["end"].sizes.second_count
+    margin, _ = swing_margin(rules, description, chosen)
+    monkeypatch.setattr(summing_amp, "SWING_MARGIN_V", margin + shift)
+    sizes, found, sizing = before(stages, "second_stage_rule")
+    summing_amp.second_stage_rule(rules, sizes, sizing, found)
+    print(f"margin {(margin + shift) * 1000:.2f} mV gives {sizes.second_count} fingers, the design's {chosen}")
+    assert sizes.second_count == chosen + added
+
+
+@pytest.mark.parametrize("corner", ["ff_cold", "tt"])
+def test_second_stage_names_its_worst_corner_in_both_orders(rules, stages, description, corner):
+    # Raise VDSAT at a corner that is not the worst, so that it becomes the worst
+    pfet = ChangedTable(rules.pfet, corner, summing_amp.SECOND_STAGE_LENGTH,
+                        lambda point: dataclasses.replace(point, vdsat=point.vdsat + 0.1))
+    changed = with_changes(rules, pfet=pfet)
+    sizes, found, sizing = before(stages, "second_stage_rule")
+    summing_amp.second_stage_rule(changed, sizes, sizing, found)
+    _, natural = swing_margin(rules, description, sizes.second_count)
+    _, worst = swing_margin(changed, description, sizes.second_count)
+    row = sizing.rows[-1][2]
+    print(f"worst {worst}, {natural} before the change; {row}")
+    assert natural != corner
+    assert worst == corner
+    assert f"at {corner})" in row
+
+
+def test_swing_margin_that_no_width_meets(monkeypatch, rules, stages, description):
+    # Ask for the whole headroom, which no VDSAT above zero leaves
+    monkeypatch.setattr(summing_amp, "SWING_MARGIN_V", top_headroom(description))
+    sizes, found, sizing = before(stages, "second_stage_rule")
+    with pytest.raises(KarsumError, match="no width of M6"):
+        summing_amp.second_stage_rule(rules, sizes, sizing, found)
+
+
+# Loads
+
+def load_choices(rules, found):
+    """VSG at tt of each load count whose offset, with the pair's, fits the budget."""
+    choices = {}
+    for count in range(1, summing_amp.MAX_PAIR_FINGERS + 1):
+        width = count * rules.finger
+        point = rules.pfet.at_current("tt", summing_amp.LOAD_LENGTH, width, rules.side)
+        sigma = math.sqrt(2) * 5.856 / math.sqrt(width * summing_amp.LOAD_LENGTH) * point.gm / found["pair_tt"].gm
+        if 3 * math.hypot(found["pair_sigma"], sigma) <= rules.budgets.offset_3sigma_mv:
+            choices[count] = point.vgs
+    return choices
+
+
+def test_load_vsg_is_nearest_the_second_stage(rules, stages):
+    sizes, found, sizing = before(stages, "load_rule")
+    summing_amp.load_rule(rules, sizes, sizing, found)
+    choices = load_choices(rules, found)
+    second = found["second_tt"].vgs
+    nearest = min(choices, key=lambda count: abs(choices[count] - second))
+    row = sizing.rows[-1][2]
+    print(f"M6 VSG {second:.4f} V, load VSG by count {choices}; {row}")
+    assert sizes.load_count == nearest
+    assert f"({choices[nearest]:.3f} V)" in row
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_load_nearest_in_both_orders(rules, stages, side):
+    sizes, found, sizing = before(stages, "load_rule")
+    choices = load_choices(rules, found)
+    wide = stages["end"].sizes.load_count + 1
+    narrow = wide - 1
+    assert {narrow, wide} <= set(choices)
+    assert choices[narrow] > choices[wide]
+
+    # Put M6's VSG 1 mV to either side of the midpoint of two loads' VSG
+    middle = (choices[narrow] + choices[wide]) / 2
+    found["second_tt"] = dataclasses.replace(found["second_tt"], vgs=middle + side * 1e-3)
+    summing_amp.load_rule(rules, sizes, sizing, found)
+    expected = narrow if side > 0 else wide
+    print(f"M6 VSG {found['second_tt'].vgs:.4f} V between {choices[narrow]:.4f} and {choices[wide]:.4f} V: "
+          f"{sizes.load_count} fingers")
+    assert sizes.load_count == expected
+
+
+@pytest.mark.parametrize("shift, same", [(0.01, True), (-0.01, False)])
+def test_load_offset_just_past_the_chosen_count(rules, stages, shift, same):
+    chosen = stages["end"].sizes.load_count
+    budget = 3 * stages["end"].found["total_sigma"] + shift
+    changed = with_changes(rules, budgets=dataclasses.replace(rules.budgets, offset_3sigma_mv=budget))
+    sizes, found, sizing = before(stages, "load_rule")
+    figures = summing_amp.load_rule(changed, sizes, sizing, found)
+    print(f"budget {budget:.3f} mV gives {sizes.load_count} fingers, {3 * figures['total_sigma']:.3f} mV")
+    assert (sizes.load_count == chosen) == same
+    assert 3 * figures["total_sigma"] <= budget
+
+
+def test_load_offset_that_no_width_meets(rules, stages):
+    # Leave the loads less than the pair's own spread
+    budget = 3 * stages["load_rule"].found["pair_sigma"] - 0.01
+    changed = with_changes(rules, budgets=dataclasses.replace(rules.budgets, offset_3sigma_mv=budget))
+    sizes, found, sizing = before(stages, "load_rule")
+    with pytest.raises(KarsumError, match="no load width"):
+        summing_amp.load_rule(changed, sizes, sizing, found)
+
+
+# Nulling resistor
+
+def needed_length(resistance, corner):
+    """Body length of res_high_po that has the resistance at the corner, by bisection."""
+    at = summing_amp.CORNERS[corner]
+    low, high = 1e-6, 1000.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        value = equations.poly_resistance_ohm(summing_amp.RESISTOR_WIDTH, middle, at.passives, at.temperature,
+                                              at.process)
+        low, high = (middle, high) if value < resistance else (low, middle)
+    return high
+
+
+@pytest.mark.parametrize("slowed", [None, "ff_cold"])
+def test_nulling_names_the_corner_of_the_longest_resistor(rules, stages, slowed):
+    # Halve M6's gm at one table corner, which moves the longest resistor there
+    if slowed:
+        rules = with_changes(rules, pfet=ChangedTable(rules.pfet, slowed, summing_amp.SECOND_STAGE_LENGTH,
+                                                      lambda point: dataclasses.replace(point, gm=point.gm / 2)))
+    sizes = dataclasses.replace(stages["end"].sizes)
+    _, named, _, _ = summing_amp.nulling_rule(rules, sizes)
+
+    lengths = {}
+    for corner in summing_amp.CORNERS:
+        values = summing_amp.stage_values(rules, sizes, corner, rules.wiring)
+        lengths[corner] = needed_length((1 + values.c_out / values.cc) / values.gm6, corner)
+    longest = max(lengths, key=lengths.get)
+    print(f"Rz {sizes.rz_length} um for {named}; by hand " + ", ".join(f"{corner} {length:.3f}"
+                                                                       for corner, length in lengths.items()))
+    assert named == longest
+    assert sizes.rz_length - 0.01 < lengths[longest] <= sizes.rz_length + 1e-6
+    assert (summing_amp.CORNERS[named].table == "ff_cold") == bool(slowed)
+
+
+def test_nulling_zero_on_or_below_the_output_pole(rules, stages):
+    sizes = stages["end"].sizes
+    model = summing_amp.LoopModel(rules, sizes)
+    _, named, _, _ = summing_amp.nulling_rule(rules, dataclasses.replace(sizes))
+    for corner, at in summing_amp.CORNERS.items():
+        values = model.values(corner)
+        rz = equations.poly_resistance_ohm(summing_amp.RESISTOR_WIDTH, sizes.rz_length, at.passives,
+                                           at.temperature, at.process)
+        shorter = equations.poly_resistance_ohm(summing_amp.RESISTOR_WIDTH, sizes.rz_length - 0.01, at.passives,
+                                                at.temperature, at.process)
+        pole = values.gm6 / (2 * math.pi * values.c_out)
+        zero = 1 / (2 * math.pi * values.cc * (rz - 1 / values.gm6))
+        print(f"{corner}: Rz {rz / 1e3:.3f} kOhm, zero {zero / 1e6:.1f} MHz, output pole {pole / 1e6:.1f} MHz")
+        assert values.rz == pytest.approx(rz, rel=1e-9)
+        assert rz > 1 / values.gm6
+        assert zero <= pole * (1 + 1e-9)
+
+        # one grid step shorter puts the zero above the pole at the corner that set the length
+        if corner == named:
+            assert 1 / (2 * math.pi * values.cc * (shorter - 1 / values.gm6)) > pole
+
+
+# Miller capacitor
+
+def least_reset_margin(rules, sizes):
+    model = summing_amp.LoopModel(rules, sizes)
+    margins = {corner: model.figures(corner)["reset_pm_deg"] for corner in summing_amp.CORNERS}
+    least = min(margins, key=margins.get)
+    return margins[least], least
+
+
+def settling_side(rules, found):
+    budgets = rules.budgets
+    gbw = math.log(rules.output_swing / (budgets.settling_residue_mv * 1e-3)) / (
+        2 * math.pi * found["beta"] * budgets.linear_settling_ns * 1e-9)
+    return equations.mim_side_um(found["pair_tt"].gm / (2 * math.pi * gbw) * 1e15)
+
+
+def test_miller_reaches_the_target_one_step_after_the_side_below(rules, stages):
+    sizes, found, rows = stages["end"]
+    target = rules.budgets.phase_margin_reset_deg + summing_amp.RESET_MARGIN_SPARE_DEG
+    smallest = settling_side(rules, found)
+    margin, least = least_reset_margin(rules, sizes)
+
+    # Re-solve Rz for the side one step smaller, as the rule does at each step
+    smaller = dataclasses.replace(sizes, cc_side=round(sizes.cc_side - summing_amp.CC_STEP_UM, 6))
+    summing_amp.nulling_rule(rules, smaller)
+    below, below_corner = least_reset_margin(rules, smaller)
+    print(f"Cc {sizes.cc_side} um: {margin:.2f} degrees at {least}; {smaller.cc_side} um: {below:.2f} at "
+          f"{below_corner}; target {target:g}, settling side {smallest} um")
+    assert smaller.cc_side >= smallest
+    assert margin >= target > below
+    assert f"from {smallest:g} um" in rows["Cc"]
+    assert f"({margin:.1f} at {least})" in rows["Cc"]
+
+
+@pytest.mark.parametrize("steps, spare, budget", [(0, 60.0, None), (2, None, 89.0)])
+def test_miller_refuses_a_margin_it_cannot_reach(monkeypatch, rules, stages, steps, spare, budget):
+    monkeypatch.setattr(summing_amp, "MAX_CC_STEPS", steps)
+    if spare is not None:
+        monkeypatch.setattr(summing_amp, "RESET_MARGIN_SPARE_DEG", spare)
+    if budget is not None:
+        rules = with_changes(rules, budgets=dataclasses.replace(rules.budgets, phase_margin_reset_deg=budget))
+    sizes, found, sizing = before(stages, "miller_rule")
+    with pytest.raises(KarsumError, match="gives the reset loop") as error:
+        summing_amp.miller_rule(rules, sizes, sizing, found)
+    print(error.value)
+
+    # the message gives the least margin at the last side tried
+    margin, least = least_reset_margin(rules, sizes)
+    match = re.search(r"the least is (-?[\d.]+) degrees at (\w+)$", str(error.value))
+    assert match, str(error.value)
+    assert sizes.cc_side == pytest.approx(settling_side(rules, found) + steps * summing_amp.CC_STEP_UM)
+    assert float(match[1]) == pytest.approx(margin, abs=0.05)
+    assert match[2] == least
+
+
+# Corners
+
+def test_corner_table():
+    corners = summing_amp.CORNERS
+    specification = {name: corner for name, corner in corners.items() if name == corner.table}
+    crossings = {name: corner for name, corner in corners.items() if name != corner.table}
+    print(f"specification {', '.join(specification)}; crossings {', '.join(crossings)}")
+    assert set(summing_amp.TABLE_CORNERS) == {"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"}
+    assert set(specification) == set(summing_amp.TABLE_CORNERS)
+    assert len(crossings) == 4
+    for name, corner in corners.items():
+        table = corners[corner.table]
+        assert corner.table in summing_amp.TABLE_CORNERS, name
+        assert corner.passives in ("typical", "high", "low"), name
+        assert (corner.process, corner.temperature) == (table.process, table.temperature), name
+
+    # the specification ties the passives to the process, the crossings take the other end
+    tied = {"tt": "typical", "ss": "high", "ff": "low"}
+    crossed = {"ss": "low", "ff": "high"}
+    for name, corner in specification.items():
+        assert corner.passives == tied[corner.process], name
+        assert corner.vdd == 1.8, name
+    for name, corner in crossings.items():
+        assert corner.passives == crossed[corner.process], name
+        temperature = f"m{-corner.temperature:g}" if corner.temperature < 0 else f"{corner.temperature:g}"
+        assert name == f"{corner.process}_{temperature}c_{corner.vdd:.2f}".replace(".", "v") + f"_{corner.passives}"
+    assert {(corner.process, corner.temperature) for corner in crossings.values()} == {
+        (process, temperature) for process in ("ss", "ff") for temperature in (-40.0, 125.0)}
+    assert {corner.vdd for corner in crossings.values() if corner.temperature > 0} == {1.71}
 
 
 # Small-signal model against hand calculations
@@ -257,6 +615,61 @@ def test_loop_that_never_crosses_fails():
     weak = dataclasses.replace(VALUES, gm1=1e-12)
     with pytest.raises(KarsumError, match="does not cross unity"):
         smallsignal.phase_margin(weak, "reset")
+
+
+# Loop model with the wiring estimates
+
+def test_wiring_lands_on_its_own_node(rules, stages, description):
+    model = summing_amp.LoopModel(rules, stages["end"].sizes)
+    wired, bare = model.values("tt"), model.values("tt", extracted=False)
+    wiring = description.amplifier.wiring_ff
+    nodes = {"c_d1": wiring.d1, "c_o1": wiring.o1, "c_out": wiring.sum, "cc": wiring.cz_sum, "c_cz": wiring.cz,
+             "c_fgm": wiring.fg_minus}
+    for field in dataclasses.fields(wired):
+        name = field.name
+        if name not in nodes:
+            assert getattr(wired, name) == getattr(bare, name), name
+            continue
+        added = (getattr(wired, name) - getattr(bare, name)) * 1e15
+        print(f"{name}: {added:+.3f} fF")
+        assert added == pytest.approx(nodes[name], abs=1e-6), name
+
+
+def test_evaluation_crossing_at_tt_against_beta_gm1_over_cc(rules, stages, sized, tables, description):
+    sizes = stages["end"].sizes
+    pair = transistor(sized, "M1")
+    _, point = summing_amp.pair_source(tables[0], "tt", pair.l, pair.w, 10e-6, 0.9)
+    cc = (equations.mim_capacitance_ff(sizes.cc_side, sizes.cc_side) + description.amplifier.wiring_ff.cz_sum) * 1e-15
+    expected = sized.figures["beta"] * point.gm / (2 * math.pi * cc) / 1e6
+    crossing = summing_amp.LoopModel(rules, sizes).figures("tt")["evaluation_ugf_mhz"]
+    print(f"evaluation crossing {crossing:.2f} MHz, beta gm1 / (2 pi Cc) {expected:.2f} MHz")
+    assert crossing == pytest.approx(expected, rel=0.05)
+
+
+def test_o1_wiring_costs_reset_margin(rules, stages):
+    sizes = stages["end"].sizes
+    loaded = with_changes(rules, wiring=dict(rules.wiring, o1=rules.wiring["o1"] + 50e-15))
+    for corner in ("tt", "ss_m40c_1v80_low"):
+        margin = summing_amp.LoopModel(rules, sizes).figures(corner)["reset_pm_deg"]
+        lower = summing_amp.LoopModel(loaded, sizes).figures(corner)["reset_pm_deg"]
+        print(f"{corner}: reset margin {margin:.2f} degrees, {lower:.2f} with 50 fF more on o1")
+        assert lower < margin
+
+
+def test_cz_sum_wiring_acts_as_a_larger_cc(rules, stages):
+    sizes = stages["end"].sizes
+    larger = dataclasses.replace(sizes, cc_side=sizes.cc_side + 0.5)
+    added = (equations.mim_capacitance_ff(larger.cc_side, larger.cc_side)
+             - equations.mim_capacitance_ff(sizes.cc_side, sizes.cc_side)) * 1e-15
+    wired = with_changes(rules, wiring=dict(rules.wiring, cz_sum=rules.wiring["cz_sum"] + added))
+    plain = summing_amp.LoopModel(rules, sizes).figures("tt")
+    by_wiring = summing_amp.LoopModel(wired, sizes).figures("tt")
+    by_side = summing_amp.LoopModel(rules, larger).figures("tt")
+    print(f"{added * 1e15:.2f} fF more: reset margin {plain['reset_pm_deg']:.3f} degrees, "
+          f"{by_wiring['reset_pm_deg']:.3f} as wiring, {by_side['reset_pm_deg']:.3f} as a larger Cc")
+    assert abs(by_side["reset_pm_deg"] - plain["reset_pm_deg"]) > 0.1
+    for key in ("reset_ugf_mhz", "reset_pm_deg", "evaluation_ugf_mhz", "evaluation_pm_deg", "gbw_mhz"):
+        assert by_wiring[key] == pytest.approx(by_side[key], rel=1e-6), key
 
 
 # Kit passives

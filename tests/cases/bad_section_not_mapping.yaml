@@ -24,7 +24,7 @@ amplifier:
   currents_ua: {bias: 10, tail: 20, second_stage: 50, budget: 80}
   finger_um: 5             # the width of the gm/ID tables' device
   switches: {n_model: nfet_01v8_lvt, p_model: pfet_01v8_lvt}
-  wiring_ff: {fg_plus: 5, fg_minus: 3}    # estimate until the layout is annotated
+  wiring_ff: {fg_plus: 5, fg_minus: 3, d1: 17.4, o1: 23.0, sum: 78.0, cz: 2.7, cz_sum: 17.9}    # estimate until the layout is annotated
   budgets:
     step_settling_ns: 40
     linear_settling_ns: 25

@@ -6,45 +6,51 @@
 |---|---|---|
 | input pair M1, M2 | W 20 um (4 x 5), L 0.5 um, 10 uA each | least C0 of the tabled lengths with 3 sqrt(2) Avt / sqrt(W L) = 4.5 mV <= 5.7 mV (half the offset budget in squares) and the tail saturated at ss_cold with the gates at 0.765 V (3 levels at the gate below vref) |
 | bias diode MB, tail MT, sink M7 | W 30, 60 and 150 um, L 1 um | fewest fingers whose tail VDSAT at ss_cold (50.9 mV) lies 20 mV or more below the common source (71.5 mV); tail and sink repeat the diode 2 and 5 times |
-| loads M3, M4 | W 5 um (1 x 5), L 1 um | fewest fingers with 3 sqrt(pair^2 + (sqrt(2) Avt_p / sqrt(W L) x gm3/gm1)^2) = 6.2 mV <= 8 mV |
-| second stage M6 | W 10 um (2 x 5), L 0.5 um, 50 uA | VSG nearest the loads' 1.234 V at tt (1.231 V), so that the first stage's output rests where the mirror puts it |
-| SW2 (sum to fg_minus) | 1.07 um n and p, L 0.15 and 0.35 um | R_on (Cf + Ce + C0-) ln(225 mV / 0.1 mV) <= 0.5 x 35 ns, with R_on = 6.3 kOhm um at ss_cold and the capacitors high; needs 1.03 um, or SW1's width over the injection ratio |
-| SW1 (fg_plus to vref) | 2.67 um n and p | SW2 x (sum(Cin) + C0+) / (Cf + Ce + C0-) = 2.49, the ratio that cancels the two injections at sum when SW2 opens first; settling 270 mV alone needs 2.65 um |
+| second stage M6 | W 20 um (4 x 5), L 0.5 um, 50 uA | fewest fingers with VSD - VDSAT >= 0.28 V at sum = vref + 3 levels and vdd = 1.71 V (0.513 V - 0.213 V at ss_hot) |
+| loads M3, M4 | W 10 um (2 x 5), L 1 um | VSG nearest M6's 1.146 V at tt (1.158 V), so that the first stage's output rests where the mirror puts it, of the widths with 3 sqrt(pair^2 + (sqrt(2) Avt_p / sqrt(W L) x gm3/gm1)^2) <= 8 mV (6.0 mV) |
+| SW2 (sum to fg_minus) | 1.62 um n and p, L 0.15 and 0.35 um | R_on (Cf + Ce + C0-) ln(225 mV / 0.1 mV) <= 0.33 x 35 ns, with R_on = 6.3 kOhm um at ss_cold and the capacitors high; needs 1.56 um, or SW1's width over the injection ratio |
+| SW1 (fg_plus to vref) | 4.04 um n and p | SW2 x (sum(Cin) + C0+) / (Cf + Ce + C0-) = 2.49, the ratio that cancels the two injections at sum when SW2 opens first; settling 270 mV alone needs 4.01 um |
 | Cf | 6 units | the description's feedback units |
-| Ce | 8 units and a 3.25 x 3.25 um trim (23.12 fF) | Ce = Cf (ratio / gamma - 1) - C0- = 162.32 fF with ratio 2.6667, gamma 0.9643 and C0- 22.05 fF |
-| Cc | 13.9 x 13.9 um MIM (395 fF) | gm1 / (2 pi GBW) with GBW = ln(360 mV / 3 mV) / (2 pi beta 25 ns) = 84.3 MHz, beta = 0.362 |
-| Rz | res_high_po W 0.35 um, L 6.07 um (7.00 kOhm) | (1 + C_out / Cc) / gm6 = 7.01 kOhm, which puts the zero on the output pole; C_out = 580 fF |
+| Ce | 8 units and a 3.25 x 3.25 um trim (23.12 fF) | Ce = Cf (ratio / gamma - 1) - C0- = 162.31 fF with ratio 2.6667, gamma 0.9623 and C0- 22.65 fF |
+| Cc | 15.18 x 15.18 um MIM (470 fF) | the smallest side from 13.88 um (394 fF = gm1 / (2 pi GBW), GBW = ln(360 mV / 3 mV) / (2 pi beta 25 ns) = 84.5 MHz, beta = 0.361) in steps of 0.1 um whose least reset margin over the 9 corners, in the loop model with the wiring estimates and Rz below, reaches 45 + 8 degrees (53.3 at ss_m40c_1v80_low) |
+| Rz | res_high_po W 0.35 um, L 5.85 um (6.78 kOhm at tt) | (1 + C_out / Cc) / gm6 = 5.92 kOhm at ss_125c_1v71_low, the corner that needs the longest resistor, so that the zero lies on or below the output pole at every corner; C_out = 612 fF there |
 | clock chain | six inverters of 0.84/1.68 um, L 0.15 um | reset to phi2_n and phi2 for SW2, two delay stages, then phi1_n and phi1 for SW1, so that SW2 is off before SW1 starts to open and both are off well before the inputs move; twice the minimum width, because each phase carries about 8 fF of wiring in the layout |
 
 ## Predicted figures at tt
 
+The loop figures are the model's on the schematic, without wiring, as the schematic benches see them.
+
 | Figure | Value |
 |---|---|
-| gamma | 0.9643 |
-| closed-loop gain | 2.665 |
-| C0+ | 25.79 fF |
-| C0- | 22.05 fF |
+| gamma | 0.9623 |
+| closed-loop gain | 2.666 |
+| C0+ | 27.29 fF |
+| C0- | 22.65 fF |
 | C0 of the pair alone | 17.88 fF |
 | alpha = gm/(gm + gmb) | 0.8365 |
-| feedback factor in evaluation | 0.3615 |
-| gain-bandwidth with the load alone | 78.44 MHz |
-| open-loop gain | 71.37 dB |
+| feedback factor in evaluation | 0.3608 |
+| gain-bandwidth with the load alone | 82.66 MHz |
+| open-loop gain | 73.82 dB |
 | supply current | 70 uA |
-| slew rate of the first stage | 50.66 V/us |
-| phase margin in reset | 57.31 deg |
-| phase margin in evaluation | 82.59 deg |
+| slew rate of the first stage | 42.55 V/us |
+| phase margin in reset | 70.17 deg |
+| phase margin in evaluation | 90.11 deg |
 | tail VDSAT at ss_cold | 50.86 mV |
 | common source at ss_cold, gates 3 levels low | 71.5 mV |
-| pair and loads offset, 3 sigma | 6.18 mV |
+| pair and loads offset, 3 sigma | 6.007 mV |
 
 ## Loop by corner
 
-The small-signal model of the amplifier with the table values of each corner, the capacitors and Rz at that corner's passives, and SW2's on resistance in the reset loop. The pole-zero pair of SW2 and Cf is (1 + s R2 Cf) / (1 + s R2 (Cf + Ce + C0-)).
+The small-signal model of the amplifier with the transistors at the table of each corner's process and temperature, the pair's source at that corner's vdd/2, the capacitors and Rz at the corner's own passives, and SW2's on resistance in the reset loop. The pole-zero pair of SW2 and Cf is (1 + s R2 Cf) / (1 + s R2 (Cf + Ce + C0-)). All columns but one carry the description's wiring estimates (fg_plus 5 fF, fg_minus 3 fF, d1 19.4 fF, o1 27.7 fF, sum 83.1 fF, cz 2.8 fF, cz_sum 21.2 fF), which stand for the extracted cell; the schematic's reset margin leaves them out.
 
-| Corner | Reset UGF | Reset margin | R2 Cf, R2 (Cf + Ce + C0-) | Evaluation UGF | Evaluation margin | GBW | Open-loop gain | Pair source |
-|---|---|---|---|---|---|---|---|---|
-| tt | 65.8 MHz | 57.3 deg | 0.31 ns, 0.86 ns | 28.5 MHz | 82.6 deg | 78.4 MHz | 71.4 dB | 240 mV |
-| ss_cold | 65.8 MHz | 59.6 deg | 0.73 ns, 2.00 ns | 30.5 MHz | 89.3 deg | 99.6 MHz | 71.7 dB | 183 mV |
-| ss_hot | 47.8 MHz | 59.3 deg | 0.56 ns, 1.53 ns | 21.0 MHz | 84.9 deg | 59.3 MHz | 70.8 dB | 277 mV |
-| ff_cold | 84.6 MHz | 55.6 deg | 0.16 ns, 0.46 ns | 36.3 MHz | 80.0 deg | 96.9 MHz | 71.3 dB | 214 mV |
-| ff_hot | 58.2 MHz | 52.6 deg | 0.19 ns, 0.54 ns | 25.5 MHz | 77.2 deg | 64.5 MHz | 70.4 dB | 308 mV |
+| Corner | Reset UGF | Reset margin | Reset margin, schematic | R2 Cf, R2 (Cf + Ce + C0-) | Evaluation UGF | Evaluation margin | GBW | Open-loop gain | Pair source |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 64.9 MHz | 65.1 deg | 70.2 deg | 0.20 ns, 0.57 ns | 23.9 MHz | 87.5 deg | 74.5 MHz | 73.8 dB | 240 mV |
+| ss_cold | 73.4 MHz | 64.1 deg | 69.7 deg | 0.48 ns, 1.33 ns | 26.1 MHz | 94.8 deg | 104.3 MHz | 74.2 dB | 183 mV |
+| ss_hot | 47.7 MHz | 68.0 deg | 72.8 deg | 0.37 ns, 1.02 ns | 17.7 MHz | 89.4 deg | 56.2 MHz | 73.3 dB | 277 mV |
+| ff_cold | 81.7 MHz | 62.8 deg | 68.0 deg | 0.11 ns, 0.30 ns | 30.3 MHz | 85.1 deg | 91.1 MHz | 73.7 dB | 214 mV |
+| ff_hot | 52.9 MHz | 60.8 deg | 65.6 deg | 0.13 ns, 0.35 ns | 21.0 MHz | 81.4 deg | 56.9 MHz | 72.8 dB | 308 mV |
+| ss_m40c_1v80_low | 70.9 MHz | 53.3 deg | 57.9 deg | 0.34 ns, 0.96 ns | 29.5 MHz | 82.3 deg | 82.9 MHz | 74.2 dB | 183 mV |
+| ss_125c_1v71_low | 49.2 MHz | 54.0 deg | 58.2 deg | 0.26 ns, 0.73 ns | 20.6 MHz | 79.0 deg | 53.5 MHz | 73.3 dB | 240 mV |
+| ff_125c_1v71_high | 54.3 MHz | 74.2 deg | 79.6 deg | 0.18 ns, 0.49 ns | 18.0 MHz | 92.2 deg | 63.3 MHz | 72.8 dB | 271 mV |
+| ff_m40c_1v80_high | 96.3 MHz | 66.9 deg | 72.5 deg | 0.15 ns, 0.42 ns | 27.2 MHz | 98.2 deg | 122.9 MHz | 73.7 dB | 214 mV |

@@ -24,5 +24,5 @@ Each cell of a grid takes 25.78 um2, the generator's unit with its spacing. Ever
 | summing_array trim | 3.25 x 3.25 um | 31 um2 |
 | carry_detector array of fg_a | 21 units in 3 x 7, 24 dummy or spare cells | 1,160 um2 |
 | carry_detector array of fg_b | 21 units in 3 x 7, 24 dummy or spare cells | 1,160 um2 |
-| summing_amp CC | 13.9 x 13.9 um | 263 um2 |
-| digit | | 4,935 um2 |
+| summing_amp CC | 15.18 x 15.18 um | 306 um2 |
+| digit | | 4,978 um2 |
