@@ -84,9 +84,9 @@ The layout is drawn by layout/devices.tcl (Magic with the kit's device generator
 Results
 -------
 
-The trip bench (benches/carry_detector_trip.sp) runs on the extracted netlist. Each evaluation holds one level of Z, the carry is read 1 ns before the evaluation ends, and the level is bisected over reset and evaluation cycles in one ngspice run. Each cycle follows one at Z = -6 (high detector) or +6 (low detector) whose inputs return exactly at the deadline. The settling rows repeat the bisection with 600 ns evaluations at ss_cold.
+The trip bench (benches/carry_detector_trip.sp) runs on the extracted netlist. Each evaluation holds one level of Z, the carry is read 1 ns before the evaluation ends, and the level is bisected over reset and evaluation cycles in one ngspice run. Each cycle follows one at Z = -6 (high detector) or +6 (low detector) whose inputs return exactly at the deadline. The settling rows repeat the bisection with 600 ns evaluations at every corner.
 
-The figures below come from ``make test`` at commit 0a031e2 (signoff 1.6c, corners tt, ss_cold, ss_hot, ff_cold and ff_hot; the 3-sigma rows use 30 fixed-seed mismatch samples at tt).
+The figures below come from ``signoff run signoff/sd4_digit.toml`` at commit 4f1d04f (signoff 1.6c, capacitance only, at the nine corners tt, ss_cold, ss_hot, ff_cold, ff_hot and the four crossings of At the crossings). The 3-sigma rows use 30 fixed-seed mismatch samples at tt. Every row passes.
 
 .. list-table::
    :header-rows: 1
@@ -115,15 +115,15 @@ The figures below come from ``make test`` at commit 0a031e2 (signoff 1.6c, corne
    * - cd_bisection_high, cd_bisection_low
      - 1 mV
      - 0.47 mV
-     - every corner
+     - seven of the nine corners
    * - cd_settle_high
      - +/-1 mV
-     - 0.75 mV
-     - ss_cold
+     - +0.75 mV
+     - ss_cold, ss_m40c_1v80_low
    * - cd_settle_low
      - +/-1 mV
      - -0.25 mV
-     - ss_cold
+     - 0.25 mV of either sign at every corner
    * - cd_order_step
      - at least 0 ns
      - 0.15 ns
@@ -146,11 +146,95 @@ The figures below come from ``make test`` at commit 0a031e2 (signoff 1.6c, corne
      - ss_cold
    * - cd_decision_low
      - 5 ns
-     - 2.94 ns
-     - ss_cold
+     - 2.98 ns
+     - ss_125c_1v71_low
 
-CI extracts capacitance only, because wire resistance makes the bench runs about ten times as long, which is more than CI has on two cores. A run with wire resistance extracted as well (``signoff run signoff/sd4_digit.toml --only pex,spec`` at commit 46b581d with the cell's parasitics set to "rc", which ``-D parasitics=rc`` now does) took 26 minutes on 8 cores and passed every row above. Against the table, its worst trip figures moved by less than 0.5 mV (cd_trip_high -7.7 mV, cd_trip_high_3sigma -7.4 mV, cd_trip_low -5.4 mV, cd_trip_low_3sigma -4.7 mV, the settling rows unchanged), its times by less than 0.12 ns (cd_decision_low 3.06 ns), and the zero-code pulse from 24 mV to 21 mV.
+CI extracts capacitance only, because wire resistance makes the bench runs about ten times as long, which is more than CI has on two cores. A run with wire resistance extracted as well (``signoff run signoff/sd4_digit.toml --only pex,spec`` at commit 46b581d with the cell's parasitics set to "rc", which ``-D parasitics=rc`` now does) took 26 minutes on 8 cores and passed every row at the five corners of that time. Against the capacitance-only figures at those five corners, which the run of the table repeats, its worst trip figures moved by less than 0.5 mV (cd_trip_high -7.7 mV, cd_trip_high_3sigma -7.4 mV, cd_trip_low -5.4 mV, cd_trip_low_3sigma -4.7 mV, the settling rows unchanged), its times by less than 0.12 ns (cd_decision_low 3.06 ns), and the zero-code pulse from 24 mV to 21 mV.
 
-The drawn cell is 153.78 um x 20.80 um (3199 um2). signoff's DRC, LVS and extraction pass on it. signoff runs the density rules only on cells marked for them, which this cell is not, and it does not run the antenna rules. Each floating gate is joined to its reset switch's diffusion, which gives it a discharge path during processing, but no antenna check has been run on it.
+The drawn cell is 153.78 um x 20.80 um, 3,198.6 um2 (signoff's figure carry_detector.area_um2 in ``signoff run signoff/sd4_digit.toml`` at commit 4f1d04f). signoff's DRC, LVS and extraction pass on it. signoff runs the density rules only on cells marked for them, which this cell is not, and it does not run the antenna rules. Each floating gate is joined to its reset switch's diffusion, which gives it a discharge path during processing, but no antenna check has been run on it.
 
 tests/test_trip_compare.py compares each computed trip with an ngspice .tran of the schematic at tt, so an inverted carry sense fails it. The planted fault tests/faults/carry_sense_inverted.patch swaps carry_out_a with carry_out_a_n in the high detector, and that test fails on it.
+
+At the crossings
+----------------
+
+The four crossings of the specification's ranges put slow transistors beside low passives and fast ones beside high passives, each at one end of the temperature range, with 1.71 V at 125 C (the summing amplifier's guide, section At the crossings, lists them). They are corners of the configuration, so every row of this cell runs at them, the settling rows included. The figures come from ``signoff run signoff/sd4_digit.toml`` at commit 4f1d04f, the run of the Results table. The 3-sigma rows run at tt only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 16 16 16 16
+
+   * - Row
+     - Limit
+     - ss_m40c_1v80_low
+     - ss_125c_1v71_low
+     - ff_125c_1v71_high
+     - ff_m40c_1v80_high
+   * - cd_trip_high
+     - +/-36 mV
+     - -5.39 mV
+     - -7.79 mV
+     - -6.90 mV
+     - -3.51 mV
+   * - cd_trip_low
+     - +/-36 mV
+     - -2.11 mV
+     - -4.23 mV
+     - -5.12 mV
+     - -2.11 mV
+   * - cd_bisection_high, cd_bisection_low
+     - 1 mV
+     - 0.47 mV
+     - 0.44 mV
+     - 0.45 mV
+     - 0.47 mV
+   * - cd_settle_high
+     - +/-1 mV
+     - +0.75 mV
+     - +0.25 mV
+     - -0.25 mV
+     - +0.25 mV
+   * - cd_settle_low
+     - +/-1 mV
+     - +0.25 mV
+     - -0.25 mV
+     - -0.25 mV
+     - +0.25 mV
+   * - cd_order_step
+     - at least 0 ns
+     - 0.28 ns
+     - 0.26 ns
+     - 0.18 ns
+     - 0.18 ns
+   * - cd_order_release
+     - at least 0 ns
+     - 0.52 ns
+     - 0.86 ns
+     - 0.67 ns
+     - 0.43 ns
+   * - cd_zero_pulse_a
+     - 0.18 V
+     - 16 mV
+     - 6 mV
+     - 3 mV
+     - 17 mV
+   * - cd_zero_pulse_b
+     - 0.18 V
+     - 4 mV
+     - 7 mV
+     - 7 mV
+     - 5 mV
+   * - cd_decision_high
+     - 5 ns
+     - 1.83 ns
+     - 1.69 ns
+     - 1.27 ns
+     - 1.37 ns
+   * - cd_decision_low
+     - 5 ns
+     - 2.88 ns
+     - 2.98 ns
+     - 2.15 ns
+     - 2.05 ns
+
+The trips at the crossings stay within the spread of the five corners, whose worst are -8.20 mV (high, ff_hot) and -5.39 mV (low, ff_hot). The hot, slow crossing at 1.71 V gives the slowest low decision of all nine corners, 2.98 ns against 2.94 ns at ss_cold, and the latest release of the forcing gates after the step, 0.86 ns.

@@ -135,7 +135,7 @@ Third review
 Review at the crossings
 -----------------------
 
-The extracted summing amplifier was run once at the four crossings of the specification's ranges, and at skewed transistor corners outside them, before the crossings became corners of the configuration. R16 and R22 come from those runs, and R19 from a reading of the loop model's comparison with the bench. The figures after each fix come from ``signoff run signoff/sd4_digit.toml`` at commit COMMIT, on the cell extracted with capacitance only.
+The extracted summing amplifier was run once at the four crossings of the specification's ranges, and at skewed transistor corners outside them, before the crossings became corners of the configuration. R16 and R22 come from those runs, and R19 from a reading of the loop model's comparison with the bench. The figures after each fix come from ``signoff run signoff/sd4_digit.toml`` at commit 4f1d04f, on the cell extracted with capacitance only.
 
 .. list-table::
    :header-rows: 1
@@ -150,12 +150,12 @@ The extracted summing amplifier was run once at the four crossings of the specif
      - The reset loop lost its margin where slow transistors meet low passives. After extraction, ss at -40 C, 1.8 V, low passives gave 37.8 degrees and ss at 125 C, 1.71 V, low passives 36.9 degrees against 45, and the second also left -3.13 mV on Cf after a reset and an offset of +9.61 mV. The sizing's loop model moved the passives with the process, so it never saw Cc and the poly Rz at their low corner beside slow devices, and it left out the wiring of the op-amp's internal nodes.
      - high
      - The four crossings are corners of signoff/sd4_digit.toml. The loop model takes the transistors and the passives at each corner's own setting and the extracted wiring of d1, o1, sum and the Cc-Rz node. Rz puts the zero on or below the output pole at every corner, Cc grows from its settling value until the model's least reset margin over the nine corners is 8 degrees above 45, and the switches settle in a third of the reset rather than a half, which keeps SW2's pole-zero pair further from the crossover.
-     - Every sa_ row at nine corners. Worst sa_pm_reset 50.8 degrees at ss_125c_1v71_low, sa_reset_cf +0.096 mV at ss_hot, sa_offset -2.08 mV at ff_cold, sa_settling 34.5 ns at ss_hot.
+     - Every ``sa_`` row at nine corners. Worst sa_pm_reset 50.8 degrees at ss_125c_1v71_low, sa_reset_cf +0.096 mV at ss_hot, sa_offset -2.08 mV at ff_cold, sa_settling 34.5 ns at ss_hot. With wire resistance as well (``signoff sim`` of the four amplifier benches with ``-D parasitics=rc`` at the nine corners, same commit) the reset margin is 49.6 degrees at ss_125c_1v71_low. The loop model's comparison with the bench in tests/test_summing_amp_loop_model.py.
    * - R19
      - At the two slow, low-passive crossings the schematic and extracted reset margins differed by 8.8 and 8.3 degrees, so one model value within 5 degrees of both would have to fall in a window 1.2 to 1.7 degrees wide.
      - medium
      - The model without wiring is compared with the schematic bench, and the model with the description's wiring estimates with the extracted bench, each at the corner where that netlist's bench margin is least.
-     - tests/test_summing_amp_loop_model.py, which runs the loop bench at all nine corners on both netlists and holds each comparison within 5 degrees (RESULTS).
+     - tests/test_summing_amp_loop_model.py, which runs the loop bench at all nine corners on both netlists and holds each comparison within 5 degrees (at commit 4f1d04f both least margins fall at ss_125c_1v71_low: schematic bench 59.0 degrees and model 58.2, extracted bench 50.9 degrees and model 54.0).
    * - R22
      - With sum near the S = +3 level the extracted amplifier gave 56.1 dB at sf 27 C, 56.9 dB at fs 125 C 1.71 V with high passives and 49.8 dB at sf -40 C with low passives, against the 60 dB row, which kept 1 dB at ff_cold. M6 was sized to the loads' VSG alone, with no bar on its saturation at the top of the swing.
      - medium

@@ -42,7 +42,7 @@ Ports
 Sizing
 ------
 
-``karsum size`` writes the cell's xschem schematic, symbol and sized description from the same description as the other cells, and xschem writes its netlist. The unit is the carry-in weight C/15, a 2.8 um square plate of 17.4 fF at tt. Cf is the description's 6 units. Ce comes from the amplifier's sizing, Ce = Cf (40 / (15 gamma) - 1) - C0-, as whole units and a square trim for the rest. The sizing report at commit 77992ea gives:
+``karsum size`` writes the cell's xschem schematic, symbol and sized description from the same description as the other cells, and xschem writes its netlist. The unit is the carry-in weight C/15, a 2.8 um square plate of 17.4 fF at tt. Cf is the description's 6 units. Ce comes from the amplifier's sizing, Ce = Cf (40 / (15 gamma) - 1) - C0-, as whole units and a square trim for the rest. The sizing report at commit 4f1d04f gives:
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +77,7 @@ Sizing
      - fg_minus to vref
      - 23.12 fF
 
-The sizing report (doc/reports/summing_array_sizing.md, rebuilt and compared by signoff) also gives the capacitor area of the whole digit. Each grid cell takes the generator's unit with its 1.2 um spacing, 25.78 um2, and each grid counts its dummy ring and its spare cells. The summing array's 7 x 8 grid in its ring takes 2,321 um2, each of the carry detector's two arrays 1,160 um2, the trim 31 um2 and the amplifier's Cc 263 um2, 4,935 um2 in all against the 5,000 um2 that the area budget gives the capacitor arrays (``karsum size designs/sd4_digit.yaml`` at commit 77992ea).
+The sizing report (doc/reports/summing_array_sizing.md, rebuilt and compared by signoff) also gives the capacitor area of the whole digit. Each grid cell takes the generator's unit with its 1.2 um spacing, 25.78 um2, and each grid counts its dummy ring and its spare cells. The summing array's 7 x 8 grid in its ring takes 2,321 um2, each of the carry detector's two arrays 1,160 um2, the trim 31 um2 and the amplifier's Cc, 15.18 um square, 306 um2. That is 4,978 um2 in all against the 5,000 um2 that the area budget gives the capacitor arrays (``karsum size designs/sd4_digit.yaml`` at commit 4f1d04f).
 
 Layout
 ------
@@ -173,7 +173,7 @@ The stage's gain depends on capacitance ratios only, so it can be recomputed fro
    * - C0+ of the array
      - fg_plus to every other net
    * - C0- and C0+ of the amplifier
-     - the pair and the off switch from the gm/ID and switch tables, without any wiring (19.05 fF and 20.79 fF in the sizing at commit 77992ea)
+     - the pair and the off switch from the gm/ID and switch tables, without any wiring (19.65 fF and 22.29 fF in the sizing at commit 4f1d04f)
 
 Each MIM device counts with the kit's area formula at tt, 2 fF/um2 times (w + 0.15 um)(l + 0.15 um). Dummy units have both plates on one net and add nothing. The wiring that Magic extracts between the plates' nets is added to the same pairs. To run the comparison, extract the array and pass the netlist to the command::
 
@@ -182,7 +182,7 @@ Each MIM device counts with the kit's area formula at tt, 2 fF/um2 times (w + 0.
 
 ``make test`` makes the netlist the same way before pytest. The command prints each capacitance in fF and in units, the ratio and gamma from the layout and from the sizing, and a last line ``layout_gain: summing_array PASS`` or ``FAIL`` with the reason, and it exits with status 0 only on PASS. The ratio must lie within half a unit of Ce over Cf (0.083) of the sizing's, so one unit more or less in Ce (0.167) or in Cf (0.25 to 0.34) fails. gamma must lie within 1%, about 8 fF on fg_plus.
 
-The figures at commit 77992ea (``python3 -m karsum.layout_gain build/extracted/summing_array.spice`` after ``make test``):
+The figures at commit 4f1d04f (``signoff extract signoff/sd4_digit.toml summing_array``, then ``python3 -m karsum.layout_gain build/extracted/summing_array.spice``, after ``make all``):
 
 .. list-table::
    :header-rows: 1
@@ -213,14 +213,19 @@ The figures at commit 77992ea (``python3 -m karsum.layout_gain build/extracted/s
      - 5 fF (estimate)
      -
    * - (Ce + C0-) / Cf
-     - 1.7725
-     - 1.7659
-     - +0.0066, within 0.083
+     - 1.7778
+     - 1.7716
+     - +0.0062, within 0.083
    * - gamma
-     - 0.9531
-     - 0.9643
-     - -1.15%, past 1%
+     - 0.9513
+     - 0.9623
+     - -1.14%, past 1%
 
-Every plate pair carries about 1.2 fF per unit (7%) of extracted capacitance on top of the model's area formula, on the carry detector's units as well. It scales every capacitor alike, so the ratios keep it out. The ratio holds. gamma lies 1.15% low, 0.15% past its tolerance, because the array alone puts 15.8 fF of wiring on fg_plus, 12.2 fF of it to the shield and the dummies, where the description estimates 5 fF for all of fg_plus's wiring. The miss is listed in signoff/pending. The annotation, which re-solves Ce with the extracted wiring of both the array and the amplifier, is not written yet, and until then the digit's level error carries this gain error, -0.9% at the array alone (gamma (1 + ratio) is 2.643 against the sizing's 2.667).
+Every plate pair carries about 1.2 fF per unit (7%) of extracted capacitance on top of the model's area formula, on the carry detector's units as well. It scales every capacitor alike, so the ratios keep it out. The ratio holds. gamma lies 1.14% low, 0.14% past its tolerance, because the array alone puts 15.8 fF of wiring on fg_plus, 12.2 fF of it to the shield and the dummies, where the description estimates 5 fF for all of fg_plus's wiring. The miss is listed in signoff/pending. The annotation, which re-solves Ce with the extracted wiring of both the array and the amplifier, is not written yet, and until then the digit's level error carries this gain error, -0.9% at the array alone (gamma (1 + ratio) is 2.643 against the sizing's 2.667).
 
 tests/test_layout_gain.py runs the comparison on netlists in the extracted form (tests/cases/summing_array_*.spice). The matching case passes, and the cases with one unit more or less in Ce or in Cf fail. An ngspice .ac run at 5 MHz drives each gate of the matching case with every other port held at 0 V, and the capacitances from its currents agree with the parsed Cf, Ce, sum(Cin), C0- and C0+ within 1%. A garbled line, a negative value, an empty file and a missing file each fail.
+
+At the crossings
+----------------
+
+The four crossings of the specification's ranges, slow transistors with low passives and fast ones with high passives at either end of the temperature range (the summing amplifier's guide, section At the crossings, lists them), are corners of the sign-off configuration. The array has no bench of its own, and its drc, lvs and pex items do not depend on corners, so no figure of this cell changes with them. Every capacitor that sets a ratio is a cap_mim_m3_1 unit of one size, so the passive corners move them together and the ratios hold. The trim, a plate of another size, and the extracted wiring do not scale exactly with the units. The gain at each corner will be judged by the digit's level_error row once the codes bench exists.

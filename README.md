@@ -1,8 +1,8 @@
 # karsum
 
-karsum sizes capacitive-input summing amplifiers by equation and proves each sizing on a block that is drawn, extracted and signed off on SKY130 at 1.8 V. The first block is one digit of a radix-4 signed-digit full adder, built on a floating-gate summing op-amp with clocked offset cancellation ("Multiple-Input Neuron MOS Operational Amplifier for Voltage-Mode Multivalued Full Adders", sections II and III).
+karsum sizes capacitive-input summing amplifiers by equation and proves each sizing on a block that is drawn, extracted and signed off on SKY130 at 1.8 V, and at 1.71 V at the corners of low supply. The first block is one digit of a radix-4 signed-digit full adder, built on a floating-gate summing op-amp with clocked offset cancellation ("Multiple-Input Neuron MOS Operational Amplifier for Voltage-Mode Multivalued Full Adders", sections II and III).
 
-You describe a digit in YAML (designs/sd4_digit.yaml). karsum checks the description, sizes each cell, and writes an xschem schematic and symbol, a sizing report that gives every size with the rule behind it, and a sized circuit description. xschem writes the netlist, and the layout generator draws the same circuit with the kit's device generators and KLayout. The carry detector and the summing amplifier go the whole way, each drawn, extracted and held to its rows at five corners and over mismatch. The summing amplifier is sized by gm/ID from the project's own device tables. The summing capacitor array is drawn in a common-centroid grid and signed off alone, and its gain is recomputed from its extraction. The assembled digit comes next.
+You describe a digit in YAML (designs/sd4_digit.yaml). karsum checks the description, sizes each cell, and writes an xschem schematic and symbol, a sizing report that gives every size with the rule behind it, and a sized circuit description. xschem writes the netlist, and the layout generator draws the same circuit with the kit's device generators and KLayout. The carry detector and the summing amplifier go the whole way, each drawn, extracted and held to its rows at nine corners (the specification's five and the four crossings of its ranges) and over mismatch. The summing amplifier is sized by gm/ID from the project's own device tables. The summing capacitor array is drawn in a common-centroid grid and signed off alone, and its gain is recomputed from its extraction. The assembled digit comes next.
 
 ## Set-up
 
@@ -40,6 +40,7 @@ Python packages: PyYAML, numpy and klayout, with pytest for the tests. All of th
 | `make checks` | the project's layout checks (karsum/layout_check.py): the guard ring of the summing amplifier, the shield on all three cells, and the common centroid and dummies of the summing array's and the carry detector's arrays |
 | `python3 -m karsum.layout_gain build/extracted/summing_array.spice` | the summing stage's gain ratio and gamma from the extracted array, against the sizing |
 | `signoff run signoff/sd4_digit.toml -D summing_amp_layout="" --out build/signoff_schematic` | the summing amplifier's rows on its schematic instead of its extraction |
+| `signoff sim signoff/skewed.toml sa_open_loop --corner sf_27c_1v80,fs_27c_1v80,sf_m40c_1v80_low,fs_125c_1v71_high` | the open-loop gain at skewed transistor corners outside the specification's range, a study that no row judges |
 
 A description with a missing key, a wrong type or an unphysical value stops karsum with an error that names the key and the reason, and nothing is written.
 
