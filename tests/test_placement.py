@@ -17,7 +17,6 @@ from simulation import generate  # noqa: E402
 import summing_amp  # noqa: E402
 
 BUILD = ROOT / "build"
-P_FINGER = "pfet_01v8_lvt_w2670_l350"
 
 # Conductors from li up, each touching the one below through the cut between them
 STACK = [placement.LI, placement.MCON, placement.MET1, placement.VIA1, placement.MET2, placement.VIA2,
@@ -264,7 +263,10 @@ def test_channel_refuses_crossing_risers(pins, crossing):
 def p_finger():
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = placement.load_cell(layout, str(built(devices("summing_amp") / f"{P_FINGER}.gds")))
+    # The amplifier's first p switch, whose width the sizing sets
+    switch = next(t for t in sized("summing_amp")["transistors"] if t["model"] == "pfet_01v8_lvt")
+    name = placement.cell_name(switch["model"], switch["w"], switch["l"])
+    cell = placement.load_cell(layout, str(built(devices("summing_amp") / f"{name}.gds")))
     return layout, placement.TransistorCell(layout, cell)
 
 
