@@ -1144,6 +1144,13 @@ def remove_plate(layout, cell, unit):
     remove(layout, cell, VIA3, plate)
 
 
+def check_without_plate(kind, source, unit, target):
+    # Run a check on a copy of source with one unit's plate taken away
+    layout, cell = flat_copy(source)
+    remove_plate(layout, cell, unit)
+    layout.write(str(target))
+    return check(kind, target)
+
 def plate_centre(array, dbu):
     # Centre of the array's capm bounding box, found without the check's grid
     box = db.Region([unit.polygon for unit in array.units]).bbox()
@@ -1192,11 +1199,7 @@ def test_carry_detector_group_unit_removed_fails(tmp_path):
     assert abs(offset[0]) > array.pitch_x * dbu / 4 or abs(offset[1]) > array.pitch_y * dbu / 4, \
         "removing the farthest unit would not move the centroid past a quarter pitch"
 
-    layout, cell = flat_copy(source)
-    remove_plate(layout, cell, far)
-    target = tmp_path / "carry_detector.gds"
-    layout.write(str(target))
-    status, lines = check("common-centroid", target)
+    status, lines = check_without_plate("common-centroid", source, far, tmp_path / "carry_detector.gds")
     findings = assert_fail(status, lines, "group fg_a/x of 9 units has its centroid (%.3f, %.3f) um off the centre"
                            % offset)
     assert len(findings) == 1
@@ -1208,11 +1211,7 @@ def test_carry_detector_missing_dummy_fails(tmp_path):
     array = arrays[0]
     position = (array.columns[len(array.columns) // 2], array.rows[0])
     assert plates.is_dummy(array.at[position])
-    layout, cell = flat_copy(source)
-    remove_plate(layout, cell, array.at[position])
-    target = tmp_path / "carry_detector.gds"
-    layout.write(str(target))
-    status, lines = check("dummies", target)
+    status, lines = check_without_plate("dummies", source, array.at[position], tmp_path / "carry_detector.gds")
     expected = "missing dummy at (%.3f, %.3f) um" % (position[0] * extraction.dbu, position[1] * extraction.dbu)
     findings = assert_fail(status, lines, expected)
     assert len(findings) == 1
@@ -1273,11 +1272,7 @@ def test_summing_array_single_without_partner_fails(tmp_path):
     mirror = array.mirror(kept.position)
     assert mirror == gone.position, "carry_in_a and carry_in_b are not mirrored through the array centre"
 
-    layout, cell = flat_copy(source)
-    remove_plate(layout, cell, gone)
-    target = tmp_path / "summing_array.gds"
-    layout.write(str(target))
-    status, lines = check("common-centroid", target)
+    status, lines = check_without_plate("common-centroid", source, gone, tmp_path / "summing_array.gds")
     findings = assert_fail(status, lines, "single fg_plus/carry_in_b at (%.3f, %.3f) um has no partner, its mirror "
                            "at (%.3f, %.3f) um is empty" % (kept.position[0] * dbu, kept.position[1] * dbu,
                                                             mirror[0] * dbu, mirror[1] * dbu))
