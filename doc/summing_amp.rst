@@ -477,7 +477,7 @@ The same run's bench margins at the other corners lie between 60.34 and 80.54 de
 Skewed corners
 ~~~~~~~~~~~~~~
 
-Skewed transistor corners (sf and fs) lie outside the specification's process range and are not corners of the configuration. signoff/skewed.toml holds four of them for a study of the gain at the top of the swing, run by hand on the extracted cell::
+Skewed transistor corners (sf and fs) lie outside the specification's process range and are not corners of the configuration. signoff/skewed.toml holds four of them for a study of the gain at the top of the swing. make test does not run them; this command runs them on the extracted cell::
 
     signoff sim signoff/skewed.toml sa_open_loop --corner sf_27c_1v80,fs_27c_1v80,sf_m40c_1v80_low,fs_125c_1v71_high
 

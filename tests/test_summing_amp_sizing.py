@@ -436,8 +436,8 @@ def test_nulling_names_the_corner_of_the_longest_resistor(rules, stages, slowed)
         values = summing_amp.stage_values(rules, sizes, corner, rules.wiring)
         lengths[corner] = needed_length((1 + values.c_out / values.cc) / values.gm6, corner)
     longest = max(lengths, key=lengths.get)
-    print(f"Rz {sizes.rz_length} um for {named}; by hand " + ", ".join(f"{corner} {length:.3f}"
-                                                                       for corner, length in lengths.items()))
+    print(f"Rz {sizes.rz_length} um for {named}; by bisection " + ", ".join(f"{corner} {length:.3f}"
+                                                                            for corner, length in lengths.items()))
     assert named == longest
     assert sizes.rz_length - 0.01 < lengths[longest] <= sizes.rz_length + 1e-6
     assert (summing_amp.CORNERS[named].table == "ff_cold") == bool(slowed)
