@@ -5,7 +5,7 @@ KARSUM = $(PYTHON) -m karsum
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DESIGN = designs/sd4_digit.yaml
-CELLS = carry_detector summing_amp summing_array
+CELLS = carry_detector summing_amp summing_array sd4_digit
 DRAWN = carry_detector summing_amp summing_array
 
 SIZED = $(CELLS:%=build/sized/%.json)
@@ -29,11 +29,14 @@ SIZING_OUTPUTS = $(SIZED) $(SCHEMATICS) $(CELLS:%=build/xschem/%.sym) $(CELLS:%=
 $(SIZING_OUTPUTS) &: $(DESIGN) $(KARSUM_SOURCES)
 	$(KARSUM) size $(DESIGN) --out build
 
-# netlist written by xschem, which needs its own folder under HOME
+# netlist written by xschem, which needs its own folder under HOME; the digit's symbols of its cells
+# are found beside its schematic, and their subcircuits are written into its netlist
+build/netlist/sd4_digit.spice: $(SCHEMATICS)
 build/netlist/%.spice: build/xschem/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-		--tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory' -o $(dir $@) $<
+		--tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory; \
+		append XSCHEM_LIBRARY_PATH :$(abspath $(dir $<))' -o $(dir $@) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 # device cells from the kit's generators, then each cell's own placement and wiring

@@ -51,6 +51,15 @@ class Resistor:
 
 
 @dataclass(frozen=True)
+class Instance:
+    """One placed cell of the project, with its ports' nets."""
+    name: str
+    cell: str
+    pins: dict
+    group: str = ""
+
+
+@dataclass(frozen=True)
 class Port:
     name: str
     direction: str
@@ -63,6 +72,7 @@ class Circuit:
     transistors: list = field(default_factory=list)
     capacitors: list = field(default_factory=list)
     resistors: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
     floating: list = field(default_factory=list)
     unit_capacitor: dict = field(default_factory=dict)
 
@@ -78,6 +88,8 @@ class Circuit:
             names.update((device.top, device.bottom))
         for device in self.resistors:
             names.update((device.p, device.m, device.b))
+        for instance in self.instances:
+            names.update(instance.pins.values())
         return names
 
     def to_json(self, generator):
@@ -91,6 +103,7 @@ class Circuit:
             "transistors": [asdict(device) for device in self.transistors],
             "capacitors": [asdict(device) for device in self.capacitors],
             "resistors": [asdict(device) for device in self.resistors],
+            "instances": [asdict(instance) for instance in self.instances],
         }
         return json.dumps(data, indent=1) + "\n"
 
@@ -103,6 +116,7 @@ class Circuit:
             transistors=[Transistor(**device) for device in data["transistors"]],
             capacitors=[Capacitor(**device) for device in data["capacitors"]],
             resistors=[Resistor(**device) for device in data["resistors"]],
+            instances=[Instance(**instance) for instance in data.get("instances", [])],
             floating=list(data["floating"]),
             unit_capacitor=dict(data["unit_capacitor"]),
         )

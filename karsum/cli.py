@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import carry_detector, summing_amp, summing_array, xschem
+from . import carry_detector, sd4_digit, summing_amp, summing_array, xschem
 from .description import load_description
 from .errors import KarsumError
 
@@ -18,16 +18,19 @@ def size_command(args):
     detector = carry_detector.size(description)
     amplifier = summing_amp.size(description)
     array = summing_array.size(description, amplifier)
+    digit = sd4_digit.size(description, detector, amplifier, array)
     reports = [
         (detector, carry_detector.report(detector, description, GENERATOR)),
         (amplifier, summing_amp.report(amplifier, description, GENERATOR)),
         (array, summing_array.report(array, description, GENERATOR, detector, amplifier)),
+        (digit, sd4_digit.report(digit, description, GENERATOR)),
     ]
+    cells = {sizing.circuit.cell: sizing.circuit for sizing, _ in reports}
     for sizing, report in reports:
         cell = sizing.circuit.cell
         outputs.update({
             out / "sized" / f"{cell}.json": sizing.circuit.to_json(GENERATOR),
-            out / "xschem" / f"{cell}.sch": xschem.schematic(sizing.circuit, GENERATOR),
+            out / "xschem" / f"{cell}.sch": xschem.schematic(sizing.circuit, GENERATOR, cells),
             out / "xschem" / f"{cell}.sym": xschem.symbol(sizing.circuit, GENERATOR),
             out / "reports" / f"{cell}_sizing.md": report,
         })
