@@ -116,43 +116,10 @@ foreach sign 1 -1
       set stop = 740n
       set steps = 4
     end
-    let read = $stop - 1n
-    set read = "$&read"
-
-    * bracket ends
-    alterparam zlevel = $lo
-    reset
-    tran 0.05n $stop
-    meas tran carry_lo find v($net) at=$read
-    set carry_lo = "$&carry_lo"
-    alterparam zlevel = $hi
-    reset
-    tran 0.05n $stop
-    meas tran carry_hi find v($net) at=$read
-    set carry_hi = "$&carry_hi"
-    let bracketed = ($carry_lo lt $half) and ($carry_hi gt $half)
-    if bracketed eq 0
-      echo "Error: $net reads $carry_lo V at Z = $lo and $carry_hi V at Z = $hi, so its trip lies outside the bracket"
+    .include trip_bisection.inc
+    if $bracketed eq 0
       set stage = 3
     else
-      set count = 0
-      while $count lt $steps
-        let mid = ($lo + $hi) / 2
-        set zmid = "$&mid"
-        alterparam zlevel = $zmid
-        reset
-        tran 0.05n $stop
-        meas tran carry find v($net) at=$read
-        if carry gt $half
-          set hi = $zmid
-        else
-          set lo = $zmid
-        end
-        echo "$side stage $stage step $count at Z = $zmid reads $net = $&carry V"
-        let next = $count + 1
-        set count = "$&next"
-      end
-      let trip = ($lo + $hi) / 2
       if $stage eq 1
         set trip = "$&trip"
         let error = ($trip - 1.5 * $sign) * 1000 * $level

@@ -41,10 +41,11 @@ def carry_line_rule(description, detector, array, sizing):
     wiring = description.comparator.load.wiring_ff
     sized = description.carry_loads_ff
     units_of = {capacitor.bottom: capacitor.units for capacitor in array.capacitors if capacitor.is_unit}
+    weights = description.summing_stage.weights_units
     loads = {
-        # the upper digit's carry-in unit of the same line, as this digit's own array draws it
-        "carry_out_a": units_of["carry_in_a"] * unit + wiring,
-        "carry_out_b": units_of["carry_in_b"] * unit + wiring,
+        # the upper digit's carry-in unit of the same line, from the description that sizes it
+        "carry_out_a": weights.carry_in_a * unit + wiring,
+        "carry_out_b": weights.carry_in_b * unit + wiring,
         # this digit's own units on the summing gate
         "carry_out_a_n": units_of["carry_out_a_n"] * unit + wiring,
         "carry_out_b_n": units_of["carry_out_b_n"] * unit + wiring,

@@ -67,6 +67,14 @@ def ngspice(deck, folder):
     return log
 
 
+def bench_body(bench, root=ROOT):
+    """A bench deck less its title line, with $ROOT filled in and its own includes given as full paths."""
+    text = bench.read_text().replace("$ROOT", str(root))
+    text = re.sub(r"(?mi)^(\s*\.include\s+)(?![/$])(\S+)",
+                  lambda match: match.group(1) + str(bench.parent / match.group(2)), text)
+    return text.split("\n", 1)[1]
+
+
 def figures_of(log, pattern=FIGURE):
     """Every printed figure of a log by name; an unparsed or infinite value fails the test."""
     figures = {}

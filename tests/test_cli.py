@@ -23,6 +23,10 @@ ARRAY = "summing_array"
 ARRAY_VIEWS = [f"sized/{ARRAY}.json", f"xschem/{ARRAY}.sch", f"xschem/{ARRAY}.sym", f"reports/{ARRAY}_sizing.md"]
 
 
+def digit_views(design):
+    return [f"sized/{design}.json", f"xschem/{design}.sch", f"xschem/{design}.sym", f"reports/{design}_sizing.md"]
+
+
 def karsum(*arguments):
     command = [sys.executable, "-m", "karsum", *map(str, arguments)]
     print("running:", " ".join(command))
@@ -84,8 +88,9 @@ def test_design_writes_every_view(tmp_path, design, ct_units, cx_units):
     result = karsum("size", DESIGNS / f"{design}.yaml", "--out", out)
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
-    assert written(out) == sorted(["benches", "reports", "sized", "xschem"] + VIEWS + AMPLIFIER_VIEWS + ARRAY_VIEWS)
-    for view in VIEWS + AMPLIFIER_VIEWS + ARRAY_VIEWS:
+    views = VIEWS + AMPLIFIER_VIEWS + ARRAY_VIEWS + digit_views(design)
+    assert written(out) == sorted(["benches", "reports", "sized", "xschem"] + views)
+    for view in views:
         assert (out / view).stat().st_size > 0, f"{view} is empty"
         assert f"karsum: wrote {out / view}" in result.stdout
 
@@ -107,3 +112,5 @@ def test_design_writes_every_view(tmp_path, design, ct_units, cx_units):
     assert f"Summing amplifier sizing for {design}" in report
     report = (out / ARRAY_VIEWS[3]).read_text()
     assert f"Summing capacitor array for {design}" in report
+    report = (out / digit_views(design)[3]).read_text()
+    assert f"Adder digit {design}" in report

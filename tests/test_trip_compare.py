@@ -10,7 +10,7 @@ import pytest
 from karsum import carry_detector, equations
 from karsum.characterise import CORNERS
 from karsum.description import load_description
-from simulation import FIGURE, figures_of, ngspice, size_and_netlist
+from simulation import FIGURE, bench_body, figures_of, ngspice, size_and_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "sd4_digit.yaml"
@@ -91,7 +91,7 @@ def test_trip_levels_match_the_bench(built):
     folder = built["folder"] / "trip"
     folder.mkdir()
     deck = folder / "trip.sp"
-    bench = BENCH.read_text().split("\n", 1)[1]
+    bench = bench_body(BENCH)
     deck.write_text(header(built, "carry detector trip at tt") + bench)
     log = ngspice(deck, folder)
     errors = ngspice_errors(log, allowed=BRACKET_ERROR)
