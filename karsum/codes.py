@@ -17,6 +17,7 @@ from .errors import KarsumError, Parser, UsageError
 DIGIT = equations.digit_for_radix(4)
 CODES = len(DIGIT.digits) ** 2 * 3
 BAND_V = 0.012
+DRIFT_WINDOW_NS = 10
 WAVEFORMS = "codes_waveforms.txt"
 PER_CODE = "codes_per_code.csv"
 INTEGER_COLUMNS = ["index", "x", "y", "carry_in_a", "carry_in_b", "carry_in", "z", "carry_out_a", "carry_out_b",
@@ -216,6 +217,52 @@ def measure(table, waveforms):
                    settling_times_ns=settling_times_ns)
 
 
+# Shares of the level-error budget
+
+@dataclass
+class Shares:
+    zero_code_mv: float
+    gain_error_mv: float
+    gain_error_index: int
+    drift_mv: float
+    drift_index: int
+    table: list = field(repr=False)
+
+    def lines(self):
+        figures = [("zero_code_mv", f"{self.zero_code_mv:.4f}"), ("gain_error_mv", f"{self.gain_error_mv:.4f}")]
+        figures += [(f"gain_error_{key}", self.table[self.gain_error_index][key]) for key in ("x", "y", "carry_in", "s")]
+        figures += [("drift_mv", f"{self.drift_mv:.4f}")]
+        figures += [(f"drift_{key}", self.table[self.drift_index][key]) for key in ("x", "y", "carry_in", "s")]
+        return [f"{name} = {value}" for name, value in figures]
+
+
+def shares(figures, waveforms, window_ns=DRIFT_WINDOW_NS):
+    """The zero code's sum, the worst full-scale error less it, and the worst drift before the sample."""
+    table = figures.table
+    zero = [i for i, row in enumerate(table) if (row["x"], row["y"], row["carry_in"]) == (0, 0, 0)]
+    full_scale = [i for i, row in enumerate(table) if abs(row["s"]) == DIGIT.digit_max]
+    if len(zero) != 1 or not full_scale:
+        raise CodesError(f"the table holds the code (0, 0, 0) {len(zero)} times and {len(full_scale)} codes at "
+                         f"abs(S) = {DIGIT.digit_max}, so the gain error can't be split from the offset")
+    zero = zero[0]
+
+    # Take the zero code's error off each full-scale code's
+    gains = [figures.errors_mv[i] - figures.errors_mv[zero] for i in full_scale]
+    gain_worst = full_scale[worst([abs(value) for value in gains])]
+
+    # Read how far sum still moves over the window before each sample
+    drifts = []
+    for row, level in zip(table, figures.sums):
+        sample = row["sample_ns"] * 1e-9
+        start = max(sample - window_ns * 1e-9, row["edge_ns"] * 1e-9)
+        earlier = np.interp(start, waveforms.time, waveforms.sum) - np.interp(start, waveforms.time, waveforms.vref)
+        drifts.append((level - float(earlier)) * 1000)
+    drift_worst = worst([abs(value) for value in drifts])
+    return Shares(zero_code_mv=figures.errors_mv[zero],
+                  gain_error_mv=figures.errors_mv[gain_worst] - figures.errors_mv[zero],
+                  gain_error_index=gain_worst, drift_mv=drifts[drift_worst], drift_index=drift_worst, table=table)
+
+
 # Command line
 
 def parser():
@@ -241,14 +288,16 @@ def main(argv=None):
         path = waveform_path(arguments.waveforms)
         table = read_table(arguments.table)
         print(f"codes: {len(table)} codes from {arguments.table}, waveforms from {path}", file=sys.stderr)
-        figures = measure(table, read_waveforms(path))
+        waveforms = read_waveforms(path)
+        figures = measure(table, waveforms)
+        split = shares(figures, waveforms)
     except (UsageError, KarsumError) as error:
         print(f"codes: error: {error}", file=sys.stderr)
         return 1
 
     # Keep every code's figures beside the waveforms
     (path.parent / PER_CODE).write_text(figures.per_code_text())
-    for line in figures.lines():
+    for line in figures.lines() + split.lines():
         print(line)
     return 0
 

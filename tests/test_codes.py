@@ -191,6 +191,48 @@ def test_waveforms_that_end_before_the_last_sample_fail():
 
 # Command line
 
+# Shares of the level-error budget
+
+def share_codes(first, second):
+    """The zero code 1 mV high, then two codes at S = +3 and -3 missing by (error in V, late drift in V)."""
+    points = [(0, 0.0), (41, 0.0), (42, 0.001), (100, 0.001), (105, 0.0)]
+    table = [code(0, 0, 41, 99)]
+    for index, (s, (error, drift)) in enumerate(zip((3, -3), (first, second)), start=1):
+        start = index * 100
+        target = s * LEVEL + error
+        points += [(start + 41, 0.0), (start + 42, target - drift), (start + 89, target - drift),
+                   (start + 99, target), (start + 105, 0.0)]
+        table.append(code(index, s, start + 41, start + 99, x=s // 3, y=s - s // 3, carry_in=0))
+    return table, waveforms(points)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_gain_error_and_drift_in_both_orders(order):
+    pair = [(0.004, 0.0005), (-0.006, -0.002)]
+    if order:
+        pair.reverse()
+    table, wave = share_codes(*pair)
+    split = codes.shares(codes.measure(table, wave), wave)
+    worst = 2 - order
+    print(f"zero {split.zero_code_mv:.3f} mV, gain error {split.gain_error_mv:.3f} mV at {split.gain_error_index}, "
+          f"drift {split.drift_mv:.3f} mV at {split.drift_index}")
+
+    # The zero code's 1 mV comes off the full-scale errors, and the drift is read over the last 10 ns
+    assert split.zero_code_mv == pytest.approx(1, abs=1e-6)
+    assert split.gain_error_index == worst
+    assert split.gain_error_mv == pytest.approx(-7, abs=1e-6)
+    assert split.drift_index == worst
+    assert split.drift_mv == pytest.approx(-2, abs=1e-6)
+    assert "gain_error_s = %d" % table[worst]["s"] in split.lines()
+
+
+def test_shares_without_the_zero_code_fail():
+    table, wave = share_codes((0.004, 0.0), (0.0, 0.0))
+    figures = codes.measure(table[1:], wave)
+    with pytest.raises(CodesError, match=r"\(0, 0, 0\) 0 times"):
+        codes.shares(figures, wave)
+
+
 def run_codes(*arguments, env=None):
     command = [sys.executable, "-m", "karsum.codes", *map(str, arguments)]
     print("running:", " ".join(command))
