@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first plan of the adder digit was reviewed before any design work, a second reading of the plan and the specification added three more cases, a third review of the summing amplifier's work added R11 to R15, and a review at the crossings of the specification's ranges added R16, R19 and R22. Each finding is kept here with the case that fails, its severity, the fix (or the reason for none) and the test or run that covers it. A finding whose part is not built yet is marked open, and its item stands in signoff/pending.
+The first plan of the adder digit was reviewed before any design work, a second reading of the plan and the specification added three more cases, a third review of the summing amplifier's work added R11 to R15, a review at the crossings of the specification's ranges added R16, R19 and R22, and the digit's assembly on its schematic took up R17 and R20. Each finding is kept here with the case that fails, its severity, the fix (or the reason for none) and the test or run that covers it. A finding whose part is not built yet is marked open, and its item stands in signoff/pending.
 
 First review
 ------------
@@ -24,12 +24,12 @@ First review
      - The planted Cf fault was undone by re-sizing or re-annotation, so level_error passed.
      - high
      - The trim is a committed input. CI only compares a fresh annotation with it, and the fault removes a Cf unit after sizing.
-     - open (summing amplifier)
+     - The fault tests/faults/cf_short_by_one_unit.patch takes a unit off Cf in the array's sized description after Ce is solved, and is caught by level_error/schematic (37.4 to 50.9 mV at the nine corners, ``signoff run`` at commit 83a88cb). The annotation is not written yet, so the part of the fix that compares it with the committed trim is open.
    * - R3
      - A 4-unit Cf spent the gain budget on the passive corners (+9.8 mV and -7.9 mV).
      - medium
      - Cf is 6 units, with its own 5 mV line for the passive corners. The pair is chosen for the least C0 that meets its other bars (17.9 fF), because C0 does not follow the capacitor corners.
-     - The sa_step bench prints the error of both full-scale levels at every corner on the schematic, with the sized Ce and the capacitors at each corner (-4.7 mV to +3.5 mV at commit f5e3fa2, offset included, and -10.3 mV to +6.1 mV on the extracted cell at commit 0a031e2, where fg_minus carries more wiring than the description's estimate until the annotation trims Ce). The level_error row of the whole digit is open (codes bench).
+     - The sa_step bench prints the error of both full-scale levels at every corner on the schematic, with the sized Ce and the capacitors at each corner (-4.7 mV to +3.5 mV at commit f5e3fa2, offset included, and -10.3 mV to +6.1 mV on the extracted cell at commit 0a031e2, where fg_minus carries more wiring than the description's estimate until the annotation trims Ce). On the digit's schematic the codes bench puts the worst full-scale error, less the zero code's, at -3.8 to +5.5 mV over the nine corners, and level_error at 5.39 mV (ss_hot, commit 83a88cb). The extracted item of level_error waits for the digit's layout.
    * - R4
      - A trip read from one ramp at ss_cold lagged outward by about 90 mV of Z.
      - high
@@ -44,12 +44,12 @@ First review
      - Before the carry lands, FG+ can sit 7 levels below Vref, where no pair keeps its tail in saturation at ss_cold.
      - medium
      - The tail must stay saturated over the after-carry range only. The starved interval belongs to the slewing line.
-     - Row sa_headroom at ss_cold (common source 23.4 mV above the tail's VDSAT on the schematic at commit f5e3fa2, 22.7 mV on the extracted cell at commit 0a031e2), and row sa_settling at every corner for the codes (3, 3, +1) and (-3, -3, -1) with the carry 5 ns after the inputs. The digit's codes bench at ss_cold is open.
+     - Row sa_headroom at ss_cold (common source 23.4 mV above the tail's VDSAT on the schematic at commit f5e3fa2, 22.7 mV on the extracted cell at commit 0a031e2), and row sa_settling at every corner for the codes (3, 3, +1) and (-3, -3, -1) with the carry 5 ns after the inputs. The digit's codes bench settles every code within 34.8 ns at ss_cold and 37.5 ns at ss_hot on the schematic (commit 83a88cb); its extracted item waits for the digit's layout.
    * - R7
      - The offset budget had no line for the mean from SW2's injection.
      - medium
      - A 4 mV line for the mean, with SW1 several times wider than SW2 until their injections cancel.
-     - Row sa_offset at every corner (within +/-4 mV) and sa_offset_3sigma over 30 samples at tt (within +/-13 mV), on the extracted cell (worst +1.95 mV at ff_hot and -7.84 mV at commit 0a031e2). The digit's offset rows are open (reset bench).
+     - Row sa_offset at every corner (within +/-4 mV) and sa_offset_3sigma over 30 samples at tt (within +/-13 mV), on the extracted cell (worst +1.95 mV at ff_hot and -7.84 mV at commit 0a031e2). The digit's reset bench gives offset -1.25 to +0.17 mV over the nine corners and offset_3sigma -6.66 mV on the schematic (commit 83a88cb); the extracted items wait for the digit's layout.
    * - R8
      - .noise cannot see the sampled kT/C on the two gates.
      - stretch
@@ -59,12 +59,12 @@ First review
      - Touching MIM units of one net pass as parallel devices, so a spacing cut that makes them touch is caught by nothing.
      - medium
      - The fault draws two units of different nets 0.5 um apart.
-     - The fault tests/faults/mim_spacing_cut.patch pushes a dummy of the summing array to 0.5 um from a unit of y, and the planted copy fails capm.2a and capm.11 in both DRC decks (``make test`` at commit 77992ea). signoff counts it through the entry mim_spacing_cut_drc_run. The entry that names drc:summing_array stands in signoff/pending with a 'tool:' reason until the digit's layout exists.
+     - The fault tests/faults/mim_spacing_cut.patch pushes a dummy of the summing array to 0.5 um from a unit of y, and the planted copy fails capm.2a and capm.11 in both DRC decks (``make test`` at commit 77992ea). Once the digit was declared without a layout, signoff counted the entry that names drc:summing_array (caught by summing_array/capm.2a, ``signoff run`` at commit 83a88cb), and the stand-in entry that judged the drc run's own output was removed.
    * - R10
      - kT/C table at 297 K, a false carry pulse at ss_cold, the area of about 190 units, and the CI time of fault builds.
      - low
      - 1% tolerance on the kT/C table. The forcing gates release two stages after the threshold step. Fault builds re-run only the stage they touch.
-     - kT/C: tests/test_equations.py. False pulse: rows cd_zero_pulse_a and cd_zero_pulse_b at every corner, ss_cold included (the codes bench part is open). Area: the summing array has 90 cells of 25.78 um2 with its ring, and the sizing report gives the digit's capacitor area as 4,935 um2 against the 5,000 um2 line (``karsum size`` at commit 77992ea); the area row of the digit is open. CI time: the closing note of each landing.
+     - kT/C: tests/test_equations.py. False pulse: rows cd_zero_pulse_a and cd_zero_pulse_b at every corner, ss_cold included, and on the digit's schematic every code with Z = 0 of the codes bench within the level_error row at every corner (commit 83a88cb). Area: the summing array has 90 cells of 25.78 um2 with its ring, and the sizing report gives the digit's capacitor area as 4,935 um2 against the 5,000 um2 line (``karsum size`` at commit 77992ea); the area row of the digit is open. CI time: the closing note of each landing.
 
 Second review
 -------------
@@ -161,3 +161,29 @@ The extracted summing amplifier was run once at the four crossings of the specif
      - medium
      - M6 takes the fewest fingers that leave 0.28 V of source-drain voltage above VDSAT with sum 3 levels above vref at 1.71 V at every table corner (20 um, twice the former width), and the loads take the width whose VSG meets M6's, so that the first stage still rests balanced. The open-loop bench now places its gate levels at each corner's own vdd/2 and vdd/15.
      - Row sa_gain_high at nine corners, worst 66.8 dB at ff_125c_1v71_high. The skewed corners run once with ``signoff sim signoff/skewed.toml sa_open_loop`` give 66.1 dB at sf 27 C, 69.7 dB at fs 27 C, 64.3 dB at sf -40 C with low passives and 68.5 dB at fs 125 C 1.71 V with high passives.
+
+Review of the digit's assembly
+------------------------------
+
+The digit was assembled from its three cells and measured on its schematic before it was drawn. R17 and R20 are the findings of the plan that this step had to settle. The figures come from ``signoff run signoff/sd4_digit.toml`` at commit 83a88cb.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - With no layout, the extracted item of level_error fails in the clean run, and signoff counts a fault only where a passing item turns to failing. Entries with fails = "spec:level_error" are never counted, although Cf at 5 units moves sum by +46 mV at S = +3.
+     - high
+     - The digit's cell is declared with layout = "", so that signoff judges each row's schematic item and fails the extracted one. Both digit faults name level_error/schematic until the digit is drawn, and move to the extracted item in the change that takes the row off the open list.
+     - The faults check of ``signoff run``: cf_short_by_one_unit caught by level_error/schematic at 37.4 to 50.9 mV and x_swapped_with_carry_in at 897 to 955 mV, both counted. While the digit's layout was only missing, an entry naming level_error/schematic ran none of the schematic's items and was not counted, which is why the cell declares its missing layout. The move to the extracted item is open (digit layout).
+   * - R20
+     - The codes bench may run up to 28 times in one CI with no step owning the budget. At up to 1.1 ms per step of the whole digit and 0.02 ns steps over 14.7 us, one run could take 13 minutes.
+     - medium
+     - The codes run was timed at tt and ss_cold before the faults were added. Its largest step is 0.1 ns, which agreed with 0.02 ns within 0.25 mV and 0.35 ns on the same codes. One run takes 46 s at both corners, under the 4 minutes past which each fault would have had a project row at tt alone, so the faults judge the specification's row at all nine corners, and the comparison with the sizing runs the whole sequence.
+     - The run times recorded in doc/sd4_digit.rst and in the closing note: in the full sign-off run the spec stage took 355 s and the faults stage 463 s of 13.6 minutes. The codes run on the extracted digit, with and without resistance, is not timed yet (digit layout).
+

@@ -146,7 +146,7 @@ Sign-off
 
 signoff's drc (the kit's KLayout deck and Magic's full rules), lvs and pex pass on the cell. The dummies are shorted devices, which LVS drops, and the units of each capacitor merge into one device of its size. Magic extracts 412 fF of wiring in all (summing_array.wiring_fF in ``make test`` at commit 77992ea), half of it from the plates and lines to vss and the substrate.
 
-The planted fault tests/faults/mim_spacing_cut.patch pushes one dummy of the bottom row 1.1 um up, so that its MIM plate stands 0.5 um from the unit of y above it, with a real gap between them (finding R9 of the design review). Only the placement is re-run. The planted copy fails capm.2a and capm.11 in both decks (``make test`` at commit 77992ea). signoff can't count the entry that names drc:summing_array yet, because the digit's drc item errs until the digit is drawn, so it stands in signoff/pending with a 'tool:' reason. A second entry, mim_spacing_cut_drc_run, plants the same patch and is caught by the capm.2a failure that the drc run prints.
+The planted fault tests/faults/mim_spacing_cut.patch pushes one dummy of the bottom row 1.1 um up, so that its MIM plate stands 0.5 um from the unit of y above it, with a real gap between them (finding R9 of the design review). Only the placement is re-run. The planted copy fails capm.2a and capm.11 in both decks (``make test`` at commit 77992ea). signoff counts the entry that names drc:summing_array, caught by summing_array/capm.2a (``signoff run signoff/sd4_digit.toml`` at commit 83a88cb). It could not while the digit's layout was only missing, because signoff counts a cell's new drc items only when no item of the clean drc run errs, and the digit's item erred until the digit's cell was declared without a layout.
 
 Gain from the layout
 --------------------

@@ -2,7 +2,7 @@
 
 karsum sizes capacitive-input summing amplifiers by equation and proves each sizing on a block that is drawn, extracted and signed off on SKY130 at 1.8 V, and at 1.71 V at the corners of low supply. The first block is one digit of a radix-4 signed-digit full adder, built on a floating-gate summing op-amp with clocked offset cancellation ("Multiple-Input Neuron MOS Operational Amplifier for Voltage-Mode Multivalued Full Adders", sections II and III).
 
-You describe a digit in YAML (designs/sd4_digit.yaml). karsum checks the description, sizes each cell, and writes an xschem schematic and symbol, a sizing report that gives every size with the rule behind it, and a sized circuit description. xschem writes the netlist, and the layout generator draws the same circuit with the kit's device generators and KLayout. The carry detector and the summing amplifier go the whole way, each drawn, extracted and held to its rows at nine corners (the specification's five and the four crossings of its ranges) and over mismatch. The summing amplifier is sized by gm/ID from the project's own device tables. The summing capacitor array is drawn in a common-centroid grid and signed off alone, and its gain is recomputed from its extraction. The assembled digit comes next.
+You describe a digit in YAML (designs/sd4_digit.yaml). karsum checks the description, sizes each cell, and writes an xschem schematic and symbol, a sizing report that gives every size with the rule behind it, and a sized circuit description. xschem writes the netlist, and the layout generator draws the same circuit with the kit's device generators and KLayout. The carry detector and the summing amplifier go the whole way, each drawn, extracted and held to its rows at nine corners (the specification's five and the four crossings of its ranges) and over mismatch. The summing amplifier is sized by gm/ID from the project's own device tables. The summing capacitor array is drawn in a common-centroid grid and signed off alone, and its gain is recomputed from its extraction. The digit is assembled from the three cells and every binding row but area holds on its schematic at the nine corners and over mismatch. Its layout comes next.
 
 ## Set-up
 
@@ -37,6 +37,8 @@ Python packages: PyYAML, numpy and klayout, with pytest for the tests. All of th
 | `make data` | renews the device tables in data/ from ngspice runs on the kit's models: the detector's inverter and switch table, the gm/ID tables of nfet_01v8 and pfet_01v8, and the reset switches' table |
 | `signoff sim signoff/sd4_digit.toml cd_trip --schematic --corner ss_cold` | the trip bench on the schematic while designing |
 | `signoff sim signoff/sd4_digit.toml sa_step --schematic --corner tt` | a summing amplifier bench on its schematic |
+| `signoff sim signoff/sd4_digit.toml codes --schematic --corner tt --samples 0` | the digit's codes bench: level error, settling and supply current over all 147 codes |
+| `python3 benches/sd4_digit_codes_table.py` | renews the codes table and the codes bench's sources from karsum's equations |
 | `make checks` | the project's layout checks (karsum/layout_check.py): the guard ring of the summing amplifier, the shield on all three cells, and the common centroid and dummies of the summing array's and the carry detector's arrays |
 | `python3 -m karsum.layout_gain build/extracted/summing_array.spice` | the summing stage's gain ratio and gamma from the extracted array, against the sizing |
 | `signoff run signoff/sd4_digit.toml -D summing_amp_layout="" --out build/signoff_schematic` | the summing amplifier's rows on its schematic instead of its extraction |
@@ -46,7 +48,7 @@ A description with a missing key, a wrong type or an unphysical value stops kars
 
 ## Documents
 
-doc/carry_detector.rst, doc/summing_amp.rst and doc/summing_array.rst are the user guides of the three cells, with their ports, sizing, layout and sign-off figures. doc/design_review.rst holds the review findings of the plan and what covers each.
+doc/sd4_digit.rst is the digit's user guide, with its ports, timing, benches, figures and budget. doc/carry_detector.rst, doc/summing_amp.rst and doc/summing_array.rst are the user guides of the three cells, with their ports, sizing, layout and sign-off figures. doc/design_review.rst holds the review findings of the plan and what covers each.
 
 ## Open items
 
