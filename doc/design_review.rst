@@ -185,5 +185,5 @@ The digit was assembled from its three cells and measured on its schematic befor
      - The codes bench may run up to 28 times in one CI with no step owning the budget. At up to 1.1 ms per step of the whole digit and 0.02 ns steps over 14.7 us, one run could take 13 minutes.
      - medium
      - The codes run was timed at tt and ss_cold before the faults were added. Its largest step is 0.1 ns, which agreed with 0.02 ns within 0.25 mV and 0.35 ns on the same codes. One run takes 46 s at both corners, under the 4 minutes past which each fault would have had a project row at tt alone, so the faults judge the specification's row at all nine corners, and the comparison with the sizing runs the whole sequence.
-     - The run times recorded in doc/sd4_digit.rst and in the closing note: in the full sign-off run the spec stage took 355 s and the faults stage 463 s of 13.6 minutes. The codes run on the extracted digit, with and without resistance, is not timed yet (digit layout).
+     - The run times recorded in doc/sd4_digit.rst and in the closing note: in the full sign-off run the spec stage took 355 s and the faults stage 463 s of 13.6 minutes, and the whole CI on a clean clone took 20.5 minutes at commit 8f99ffe. The codes run on the extracted digit, with and without resistance, is not timed yet (digit layout).
 

@@ -229,4 +229,4 @@ Both patches change the summing array's sized description, which feeds both its 
 Run time
 --------
 
-In ``signoff run signoff/sd4_digit.toml`` at commit 83a88cb on eight cores, the spec stage took 355 s and the faults stage 463 s, of 13.6 minutes in all. The spec stage runs the codes bench at nine corners, and the reset and trip benches at nine corners and over 30 samples. Each of the two digit faults runs the codes bench at nine corners again. The codes bench on the extracted digit, with or without wire resistance, is not timed yet, since the digit has no layout.
+In ``signoff run signoff/sd4_digit.toml`` at commit 83a88cb on eight cores, the spec stage took 355 s and the faults stage 463 s, of 13.6 minutes in all. The spec stage runs the codes bench at nine corners, and the reset and trip benches at nine corners and over 30 samples. Each of the two digit faults runs the codes bench at nine corners again. The whole CI, .ci/run on a clean clone with an empty HOME on eight cores at commit 8f99ffe, took 20.5 minutes. Of these, pytest took 7.2 minutes, the spec stage 352 s and the faults stage 424 s. The codes bench on the extracted digit, with or without wire resistance, is not timed yet, since the digit has no layout.
