@@ -301,6 +301,12 @@ def closed_loop_gain(gamma_value, ce, cf, c0_minus):
     return gamma_value * (1 + (ce + c0_minus) / cf)
 
 
+def finite_gain_factor(open_loop_gain_db, beta):
+    """Share of the ideal closed-loop gain that an op-amp of finite gain leaves, 1 / (1 + 1 / (A beta))."""
+    _positive(beta, "the feedback factor")
+    return 1 / (1 + 1 / (10 ** (open_loop_gain_db / 20) * beta))
+
+
 def solve_ce(cf, gamma_value, c0_minus, ratio):
     _check_gamma(gamma_value)
     _positive(cf, "Cf")

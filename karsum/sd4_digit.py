@@ -101,8 +101,9 @@ def codes(digit):
     return table
 
 
-def gain_of(figures, array, unit_ff, wiring=True, short_units=0):
+def gain_of(figures, array, wiring=True, short_units=0):
     """Closed-loop gain from the capacitor values, C0 and the open-loop gain; short_units takes units off Cf."""
+    unit_ff = figures["unit_ff"]
     cf_units = next(c.units for c in array.capacitors if c.name == "CF") - short_units
     ce = figures["ce_units"] * unit_ff + figures["trim_ff"]
     inputs = sum(c.units for c in array.capacitors if c.is_unit and c.top == "fg_plus") * unit_ff
@@ -111,16 +112,16 @@ def gain_of(figures, array, unit_ff, wiring=True, short_units=0):
     gamma = equations.gamma(inputs, c0_plus)
     cf = cf_units * unit_ff
     beta = cf / (cf + ce + c0_minus)
-    finite = 1 / (1 + 1 / (10 ** (figures["open_loop_gain_db"] / 20) * beta))
+    finite = equations.finite_gain_factor(figures["open_loop_gain_db"], beta)
     return equations.closed_loop_gain(gamma, ce, cf, c0_minus) * finite
 
 
-def predicted_sums(figures, array, digit, vdd, unit_ff, wiring=True, weights=None, short_units=0):
+def predicted_sums(figures, array, digit, vdd, wiring=True, weights=None, short_units=0):
     """sum - vref of each code in volts, as the sizing predicts it from the charge on the summing gate."""
     if weights is None:
         units = {c.bottom: c.units for c in array.capacitors if c.is_unit and c.top == "fg_plus"}
         weights = equations.Weights(**{key: units[key] for key in equations.Weights.keys()})
-    gain = gain_of(figures, array, unit_ff, wiring, short_units)
+    gain = gain_of(figures, array, wiring, short_units)
     level = vdd / digit.divisions
     sums = []
     for code in codes(digit):

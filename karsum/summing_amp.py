@@ -506,7 +506,7 @@ class LoopModel:
 def predicted_figures(rules, sizes, sizing, found):
     typical = sizing.model.figures("tt", extracted=False)
     beta = found["beta"]
-    finite = 1 / (1 + 1 / (10 ** (typical["open_loop_gain_db"] / 20) * beta))
+    finite = equations.finite_gain_factor(typical["open_loop_gain_db"], beta)
     gain = equations.closed_loop_gain(found["gamma"], found["ce_drawn"], rules.cf, found["c0_minus"]) * finite
     supply = rules.tail + rules.second
     off = rules.off_per_um("tt")

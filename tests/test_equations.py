@@ -271,3 +271,15 @@ def test_mim_unit():
     assert eq.mim_capacitance_ff(2.8, 2.8) == pytest.approx(17.405)
     with pytest.raises(KarsumError):
         eq.mim_capacitance_ff(0, 2.8)
+
+
+def test_finite_gain_factor_by_hand():
+    # 60 dB and a feedback factor of 0.5 leave 1 / (1 + 1 / 500) of the ideal gain
+    factor = eq.finite_gain_factor(60, 0.5)
+    print(f"finite gain factor {factor:.6f}")
+    assert factor == pytest.approx(500 / 501, rel=1e-12)
+
+
+def test_finite_gain_factor_refuses_no_feedback():
+    with pytest.raises(KarsumError, match="feedback factor"):
+        eq.finite_gain_factor(60, 0)

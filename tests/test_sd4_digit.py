@@ -139,9 +139,9 @@ def test_prediction_at_full_scale_by_hand(sized):
     figures = amplifier.figures
     table = sd4_digit.codes(equations.digit_for_radix(4))
     index = next(i for i, c in enumerate(table) if (c["x"], c["y"], c["carry_in"]) == (3, 3, 1))
-    sums = sd4_digit.predicted_sums(figures, array.circuit, equations.digit_for_radix(4), VDD, figures["unit_ff"],
+    sums = sd4_digit.predicted_sums(figures, array.circuit, equations.digit_for_radix(4), VDD,
                                     wiring=False)
-    gain = sd4_digit.gain_of(figures, array.circuit, figures["unit_ff"], wiring=False)
+    gain = sd4_digit.gain_of(figures, array.circuit, wiring=False)
     print(f"S = +3: {1000 * sums[index]:.2f} mV at a gain of {gain:.4f}")
     assert sums[index] == pytest.approx(3 * LEVEL * gain / (40 / 15), rel=1e-9)
     assert abs(sums[index] - 3 * LEVEL) < 0.006
@@ -150,8 +150,8 @@ def test_prediction_at_full_scale_by_hand(sized):
 def test_prediction_with_cf_one_unit_short_misses_by_about_46_mv(sized):
     _, _, amplifier, array, _ = sized
     figures, digit = amplifier.figures, equations.digit_for_radix(4)
-    good = sd4_digit.predicted_sums(figures, array.circuit, digit, VDD, figures["unit_ff"])
-    short = sd4_digit.predicted_sums(figures, array.circuit, digit, VDD, figures["unit_ff"], short_units=1)
+    good = sd4_digit.predicted_sums(figures, array.circuit, digit, VDD)
+    short = sd4_digit.predicted_sums(figures, array.circuit, digit, VDD, short_units=1)
     worst = max(abs(a - b) for a, b in zip(good, short))
     print(f"Cf one unit short moves the sum by up to {1000 * worst:.1f} mV")
     assert 0.040 < worst < 0.052

@@ -55,7 +55,7 @@ def sizing():
 def prediction(sizing, **changes):
     figures, array = sizing
     # The schematic carries no wiring, so the prediction leaves the description's estimates out
-    return sd4_digit.predicted_sums(figures, array, DIGIT, VDD, figures["unit_ff"], wiring=False, **changes)
+    return sd4_digit.predicted_sums(figures, array, DIGIT, VDD, wiring=False, **changes)
 
 
 @pytest.fixture(scope="module")
