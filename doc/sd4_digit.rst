@@ -146,7 +146,7 @@ The digit has no layout yet, so signoff judges each binding row on its schematic
      - +1.63 mV
      - tt (-0.85 mV on the other side)
 
-The slowest codes are those at Z = +2 or -1, the detectors' smallest overdrive, when the carry in pulls S to -3. Sum first heads the wrong way and turns when the carry lands 2 to 4 ns later. The trip figures step in 0.47 mV, the width of the last bisection bracket.
+The slowest codes are those at Z = +2 or -1, the detectors' smallest overdrive, when the carry in pulls S to -3. Sum first heads the wrong way and turns when the carry lands. The detector alone decides within 1.94 ns (high) and 2.98 ns (low) at its worst corners, rows cd_decision_high and cd_decision_low of the same run. The trip figures step in 0.47 mV, the width of the last bisection bracket.
 
 Budget
 ------
@@ -165,7 +165,7 @@ The architecture splits each row's limit into lines. The codes bench prints thre
      - 5.39 mV (ss_hot)
    * - gain error at abs(S) = 3
      - 6 mV, and 5 mV for the passive corners against fixed C0
-     - +5.51 mV (ss_hot, S = -3), -1.16 mV at tt. The sizing predicts -1.4 mV at tt on the schematic. The corners' spread of -3.8 to +5.5 mV holds both lines and the drift below.
+     - +5.51 mV (ss_hot, S = -3), -1.16 mV at tt. The sizing predicts -1.4 mV at tt on the schematic (karsum/sd4_digit.py, as tests/test_sd4_digit_compare.py calls it, at commit 6e9aeed). The corners' spread of -3.8 to +5.5 mV holds both lines and the drift below.
    * - offset and charge injection
      - 7 mV
      - zero code -0.67 to -1.33 mV, reset bench -1.25 to +0.17 mV
@@ -200,7 +200,7 @@ The architecture splits each row's limit into lines. The codes bench prints thre
 Energy
 ------
 
-One addition takes vdd x supply current x period. At tt that is 1.8 V x 96.8 uA x 100 ns = 17.4 pJ, and at the worst corner, ff_hot, 23.4 pJ. The op-amp paper reports 1.7 ns at 1.7 mW for its digit in a 0.8 um process, a power-delay product of 2.9 pJ. This digit draws 174 uW at tt and settles in 30 ns, 5.2 pJ on the same measure, because its bias currents flow for the whole period and its 100 ns clock leaves the settling room that the corners need.
+One addition takes vdd x supply current x period. With the supply currents and settling times of ``signoff run signoff/sd4_digit.toml`` at commit 83a88cb, at tt that is 1.8 V x 96.8 uA x 100 ns = 17.4 pJ, and at the worst corner, ff_hot, 23.4 pJ. The op-amp paper reports 1.7 ns at 1.7 mW for its digit in a 0.8 um process (section III), a power-delay product of 2.9 pJ. This digit draws 174 uW at tt and settles in 30 ns, 5.2 pJ on the same measure, because its bias currents flow for the whole period and its 100 ns clock leaves the settling room that the corners need.
 
 Comparison with the sizing
 --------------------------
