@@ -11,14 +11,14 @@ DRAWN = carry_detector summing_amp summing_array
 SIZED = $(CELLS:%=build/sized/%.json)
 SCHEMATICS = $(CELLS:%=build/xschem/%.sch)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
-LAYOUTS = $(DRAWN:%=build/gds/%.gds)
+LAYOUTS = $(DRAWN:%=build/gds/%.gds) build/gds/sd4_digit.gds
 NETWORK = build/benches/summing_amp_network.spice
 KARSUM_SOURCES = $(wildcard karsum/*.py) $(wildcard data/*.csv)
 
 .PHONY: all sized netlist layout views test pytest checks signoff pending data clean
 .SECONDARY:
 
-all: sized netlist layout
+all: sized netlist layout build/lef/sd4_digit.lef
 
 sized: $(SIZED) $(NETWORK)
 netlist: $(NETLISTS)
@@ -46,10 +46,28 @@ build/gds/%.gds: build/sized/%.json layout/devices.tcl layout/placement.py karsu
 		magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl </dev/null
 	$(PYTHON) layout/$*.py $< build/layout/$*/devices $@
 
+# the digit, placed from its three cells and wired in its own top cell
+build/gds/sd4_digit.gds: build/sized/sd4_digit.json $(DRAWN:%=build/gds/%.gds) layout/sd4_digit.py layout/placement.py \
+		karsum/layout_check.py
+	$(PYTHON) layout/sd4_digit.py $< build/gds $@
+
+# abstract of the digit, with the ports in the order of its netlist
+build/lef/%.lef: build/gds/%.gds build/netlist/%.spice layout/lef.tcl
+	@mkdir -p build/lef
+	KARSUM_GDS=$< KARSUM_CELL=$* KARSUM_LEF=$@ \
+		KARSUM_PORTS="$$(sed -n 's/^\.subckt $* //p' build/netlist/$*.spice)" \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl </dev/null
+
+# floorplan image of the digit's guide, kept out of all so that CI never rewrites it
+doc/images/sd4_digit_floorplan.png: build/gds/sd4_digit.gds layout/floorplan_image.py
+	$(PYTHON) layout/floorplan_image.py $< $@ --width 1200
+
 # committed views, compared with fresh ones by signoff's rebuilt check
-views: sized
+views: sized build/lef/sd4_digit.lef
 	cp $(CELLS:%=build/xschem/%.sym) views/
 	cp $(CELLS:%=build/reports/%_sizing.md) doc/reports/
+	@mkdir -p lef
+	cp build/lef/sd4_digit.lef lef/
 
 # extracted capacitor array, which the gain test reads, from signoff's own extraction
 build/extracted/summing_array.spice: build/gds/summing_array.gds build/netlist/summing_array.spice
@@ -70,6 +88,7 @@ checks: layout
 	$(PYTHON) -m karsum.layout_check shield build/gds/summing_amp.gds --floating fg_plus fg_minus
 	$(PYTHON) -m karsum.layout_check shield build/gds/carry_detector.gds --floating fg_a fg_b
 	$(PYTHON) -m karsum.layout_check shield build/gds/summing_array.gds --floating fg_plus fg_minus
+	$(PYTHON) -m karsum.layout_check shield build/gds/sd4_digit.gds --floating fg_plus fg_minus
 	$(PYTHON) -m karsum.layout_check common-centroid build/gds/summing_array.gds
 	$(PYTHON) -m karsum.layout_check common-centroid build/gds/carry_detector.gds
 	$(PYTHON) -m karsum.layout_check dummies build/gds/summing_array.gds

@@ -209,6 +209,14 @@ class Builder(Block):
         # Join channels of one net by met3, clear of the floating-gate wiring
         xs = [p.x for c in self.channels for p in c.pins if p.net in self.floating]
         keep_out = (min(xs) - TRUNK_KEEP_OUT, max(xs) + TRUNK_KEEP_OUT)
+
+        # Lift reset onto the top channel's outer row, where the digit reaches it from above
+        # Its gate-channel track lies between two trunks, so no via stack can land on it.
+        reset_x = [p.x for p in self.gate.pins if p.net == "reset"]
+        if not reset_x:
+            raise LayoutError("reset has no pin in the gate channel")
+        self.top.extents.setdefault("reset", []).extend(reset_x)
+        self.top.outer.add("reset")
         self.join_channels([keep_out], {self.capacitor["bottom"]: self.sum_trunk_x})
 
     def stack(self):

@@ -16,6 +16,7 @@ LINE_OFFSETS = (-1200, -600, 0, 600, 1200)   # met2 lines under a row of units
 MET2_SPACE = 280                             # from the vss plate, which is over 3 um wide
 EXIT_LENGTH = 2000                           # floating-gate exit past the dummy ring
 TRIM_GAP = 1200                              # ring to trim, past the capm to met3 spacing of 1.34 um
+TRIM_SHIFT = 2200                            # inner exit to the trim's bottom plate, past 1.2 um from a shield
 JOIN_HALF = 1000                             # half the height of a met4 join between two dummies
 LINK_CLEARANCE = 1000                        # bottom link to the other net's spine
 
@@ -201,11 +202,20 @@ class Builder(Block):
             if link[0] < right + LINK_CLEARANCE and left - LINK_CLEARANCE < link[1]:
                 raise LayoutError("a link of %s runs next to the spine of %s" % (self.outer, self.inner))
         canvas.box(MET4, left, bottom_y - half, right, bottom_y + half)
+
+        # Hang the trim beside the inner exit, so that the exit runs on down past it to the lower edge,
+        # where the digit's shield can rise under it clear of the trim's plates
+        trim = self.trim
         self.trim_top = ring_bottom - TRIM_GAP
-        landing_top = self.trim_top - self.trim.outline.top + self.trim.landing.top
-        canvas.box(MET4, self.exit_x - half, landing_top - PLATE_STRIP, self.exit_x + half, bottom_y)
+        self.trim_x = self.exit_x + TRIM_SHIFT - trim.outline.left
+        self.trim_y = self.trim_top - trim.outline.top
+        landing = trim.landing.moved(self.trim_x, self.trim_y)
+        spine_bottom = self.trim_y + trim.capm.bottom
+        canvas.box(MET4, self.exit_x - half, spine_bottom, self.exit_x + half, bottom_y)
+        stub_y = landing.center().y
+        canvas.box(MET4, self.exit_x - half, stub_y - half, landing.center().x, stub_y + half)
         self.exits = {self.outer: (self.exit_x, ring_top + EXIT_LENGTH - half),
-                      self.inner: (self.exit_x, (ring_bottom + self.trim_top) // 2)}
+                      self.inner: (self.exit_x, spine_bottom + half)}
 
     def middle_gap_x(self):
         # Centre of the met4 gap between the two ring columns nearest the middle
@@ -258,10 +268,9 @@ class Builder(Block):
         self.line_ys[net].append(y)
 
     def place_trim(self):
-        # Hang the trim below the ring, its top plate under the exit of its net
+        # Place the trim beside the exit of its net and line its bottom plate to the trunk
         canvas, trim = self.canvas, self.trim
-        x = self.exit_x - (trim.landing.left + trim.landing.right) // 2
-        y = self.trim_top - trim.outline.top
+        x, y = self.trim_x, self.trim_y
         canvas.place(trim.cell, x, y)
         self.trim_bottom = y + trim.outline.bottom
         self.trim_line_y = y
