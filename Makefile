@@ -5,6 +5,7 @@ KARSUM = $(PYTHON) -m karsum
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DESIGN = designs/sd4_digit.yaml
+ANNOTATION = designs/sd4_digit.annotation.yaml
 CELLS = carry_detector summing_amp summing_array sd4_digit
 DRAWN = carry_detector summing_amp summing_array
 
@@ -15,7 +16,7 @@ LAYOUTS = $(DRAWN:%=build/gds/%.gds) build/gds/sd4_digit.gds
 NETWORK = build/benches/summing_amp_network.spice
 KARSUM_SOURCES = $(wildcard karsum/*.py) $(wildcard data/*.csv)
 
-.PHONY: all sized netlist layout views test pytest checks signoff pending data clean
+.PHONY: all sized netlist layout views annotation test pytest checks signoff pending data clean
 .SECONDARY:
 
 all: sized netlist layout build/lef/sd4_digit.lef
@@ -26,7 +27,7 @@ layout: $(LAYOUTS)
 
 # sizing, schematics, symbols and reports of every cell from the description, and the bench's capacitor network
 SIZING_OUTPUTS = $(SIZED) $(SCHEMATICS) $(CELLS:%=build/xschem/%.sym) $(CELLS:%=build/reports/%_sizing.md) $(NETWORK)
-$(SIZING_OUTPUTS) &: $(DESIGN) $(KARSUM_SOURCES)
+$(SIZING_OUTPUTS) &: $(DESIGN) $(ANNOTATION) $(KARSUM_SOURCES)
 	$(KARSUM) size $(DESIGN) --out build
 
 # netlist written by xschem, which needs its own folder under HOME; the digit's symbols of its cells
@@ -79,7 +80,16 @@ build/extracted/summing_amp.spice: build/gds/summing_amp.gds build/netlist/summi
 	signoff extract signoff/sd4_digit.toml summing_amp
 	@test -s $@ || { echo "signoff extract wrote no netlist for summing_amp"; exit 1; }
 
-pytest: all build/extracted/summing_array.spice build/extracted/summing_amp.spice
+# extracted digit, which the annotation's check reads
+build/extracted/sd4_digit.spice: build/gds/sd4_digit.gds build/netlist/sd4_digit.spice
+	signoff extract signoff/sd4_digit.toml sd4_digit
+	@test -s $@ || { echo "signoff extract wrote no netlist for sd4_digit"; exit 1; }
+
+# wiring of the floating gates from the extracted digit, which the sizing reads; run by hand and committed
+annotation: build/extracted/sd4_digit.spice
+	$(KARSUM) annotate $< --out $(ANNOTATION)
+
+pytest: all build/extracted/summing_array.spice build/extracted/summing_amp.spice build/extracted/sd4_digit.spice
 	$(PYTHON) -m pytest -q tests
 
 # the project's own layout checks of the guard ring, the floating-gate shield and the arrays

@@ -3,10 +3,12 @@
 import math
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import yaml
 
 from karsum import equations
+from karsum.annotate import read_annotation
 from karsum.equations import Weights
 from karsum.errors import DescriptionError, KarsumError
 
@@ -18,6 +20,12 @@ MOS_MIN_WIDTH_UM = 0.42
 NUMBER = "number"
 WHOLE = "whole number"
 TEXT = "text"
+
+
+@dataclass(frozen=True)
+class OptionalKey:
+    kind: str
+
 
 SCHEMA = {
     "digit": {"name": TEXT, "radix": WHOLE},
@@ -48,6 +56,7 @@ SCHEMA = {
         "switches": {"n_model": TEXT, "p_model": TEXT},
         "wiring_ff": {"fg_plus": NUMBER, "fg_minus": NUMBER, "d1": NUMBER, "o1": NUMBER, "sum": NUMBER,
                       "cz": NUMBER, "cz_sum": NUMBER},
+        "annotation": OptionalKey(TEXT),
         "budgets": {
             "step_settling_ns": NUMBER,
             "linear_settling_ns": NUMBER,
@@ -186,6 +195,7 @@ class Amplifier:
     switches: SwitchModels
     wiring_ff: AmplifierWiring
     budgets: AmplifierBudgets
+    annotation: object = None
 
 
 @dataclass(frozen=True)
@@ -335,13 +345,18 @@ def _check_tree(data, schema, prefix):
         if name not in schema:
             expected = ", ".join(schema)
             raise DescriptionError(_join(prefix, name), f"unknown key (expected one of {expected})")
-    for name in schema:
-        if name not in data:
+    for name, kind in schema.items():
+        if name not in data and not isinstance(kind, OptionalKey):
             raise DescriptionError(_join(prefix, name), "missing")
 
     checked = {}
     for name, kind in schema.items():
         key = _join(prefix, name)
+        if isinstance(kind, OptionalKey):
+            if name not in data:
+                checked[name] = None
+                continue
+            kind = kind.kind
         if isinstance(kind, dict):
             checked[name] = _check_tree(data[name], kind, key)
         else:
@@ -523,7 +538,21 @@ def _check_amplifier(data):
 
 # Build the frozen description
 
-def _build(path, data):
+def _annotation(path, data):
+    name = data["amplifier"]["annotation"]
+    if name is None:
+        return None
+    try:
+        annotation = read_annotation(Path(path).parent / name)
+    except KarsumError as error:
+        raise DescriptionError("amplifier.annotation", str(error))
+    digit = data["digit"]["name"]
+    _require(annotation.cell == digit, "amplifier.annotation",
+             f"{annotation.path} annotates {annotation.cell}, but the description sizes {digit}")
+    return annotation
+
+
+def _build(path, data, annotation):
     stage = data["summing_stage"]
     comparator = data["comparator"]
     amplifier = data["amplifier"]
@@ -551,6 +580,7 @@ def _build(path, data):
             switches=SwitchModels(**amplifier["switches"]),
             wiring_ff=AmplifierWiring(**amplifier["wiring_ff"]),
             budgets=AmplifierBudgets(**amplifier["budgets"]),
+            annotation=annotation,
         ),
     )
 
@@ -569,6 +599,7 @@ def _check_data(data):
 def load_description(path):
     try:
         data = _check_data(_read_yaml(path))
+        annotation = _annotation(path, data)
     except DescriptionError as error:
         raise error.with_path(path) from None
-    return _build(path, data)
+    return _build(path, data, annotation)

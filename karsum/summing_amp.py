@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass, replace
 
-from . import equations, smallsignal
+from . import annotate, equations, smallsignal
 from .circuit import Capacitor, Circuit, Port, Resistor, Sizing, Transistor
 from .errors import KarsumError
 from .gmid import NFET_TABLE, PFET_TABLE, GmidTable, SwitchTable
@@ -40,8 +40,10 @@ CORNERS = {
     "ff_m40c_1v80_high": Corner("ff_cold", "ff", "high", -40.0, 1.8),
 }
 TABLE_CORNERS = sorted({corner.table for corner in CORNERS.values()})
-# Wiring of the amplifier's nodes in the model of its schematic
-NO_WIRING = dict.fromkeys(["fg_plus", "fg_minus", "d1", "o1", "sum", "cz", "cz_sum"], 0.0)
+# Wiring of the amplifier's nodes in the model of its schematic. fg_plus_inputs and fg_minus_sum are
+# the gates' coupling to their signal nets, which only an annotation gives.
+NO_WIRING = dict.fromkeys(["fg_plus", "fg_minus", "d1", "o1", "sum", "cz", "cz_sum", "fg_plus_inputs",
+                           "fg_minus_sum"], 0.0)
 
 
 # Kit facts used by the rules
@@ -114,6 +116,15 @@ class Rules:
                 if corner not in table.corners:
                     raise KarsumError(f"{table.source} has no corner {corner}")
         self.wiring = {name: value * 1e-15 for name, value in vars(amplifier.wiring_ff).items()}
+        self.wiring.update(fg_plus_inputs=0.0, fg_minus_sum=0.0)
+
+        # Take the gates' wiring from the annotation when the description names one
+        self.annotation = amplifier.annotation
+        if self.annotation is not None:
+            plus, minus = self.annotation.fg_plus, self.annotation.fg_minus
+            self.wiring.update(fg_plus=plus.total_ff * 1e-15, fg_minus=minus.total_ff * 1e-15,
+                               fg_plus_inputs=plus.signal_total_ff * 1e-15,
+                               fg_minus_sum=minus.signal_total_ff * 1e-15)
         self.n_model = "sky130_fd_pr__" + amplifier.switches.n_model
         self.p_model = "sky130_fd_pr__" + amplifier.switches.p_model
         currents = amplifier.currents_ua
@@ -363,8 +374,9 @@ def feedback_rule(rules, sizes, sizing, found):
     c0_pair, off = found["c0_pair"], rules.off_per_um("tt")
     c0_plus = c0_pair + sizes.sw1 * off + rules.wiring["fg_plus"]
     c0_minus = c0_pair + sizes.sw2 * off + rules.wiring["fg_minus"]
-    gamma = equations.gamma(rules.sum_inputs, c0_plus)
-    ce = equations.solve_ce(rules.cf, gamma, c0_minus, rules.ratio)
+    cf = rules.cf + rules.wiring["fg_minus_sum"]
+    gamma = equations.gamma(rules.sum_inputs + rules.wiring["fg_plus_inputs"], c0_plus)
+    ce = equations.solve_ce(cf, gamma, c0_minus, rules.ratio)
     trim_min = equations.mim_capacitance_ff(MIM_MIN_SIDE, MIM_MIN_SIDE) * 1e-15
     sizes.ce_units = int((ce - trim_min) // rules.unit)
     if sizes.ce_units < 0:
@@ -372,13 +384,29 @@ def feedback_rule(rules, sizes, sizing, found):
     sizes.trim_side = equations.mim_side_um((ce - sizes.ce_units * rules.unit) * 1e15)
     trim = equations.mim_capacitance_ff(sizes.trim_side, sizes.trim_side) * 1e-15
     ce_drawn = sizes.ce_units * rules.unit + trim
+    if rules.annotation is not None:
+        annotation_row(rules, sizes, sizing)
     sizing.add("Cf", f"{rules.description.summing_stage.feedback_units} units", "the description's feedback units")
     sizing.add("Ce", f"{sizes.ce_units} units and a {sizes.trim_side:g} x {sizes.trim_side:g} um trim "
                f"({trim * 1e15:.2f} fF)",
                f"Ce = Cf (ratio / gamma - 1) - C0- = {ce * 1e15:.2f} fF with ratio {rules.ratio:.4f}, "
                f"gamma {gamma:.4f} and C0- {c0_minus * 1e15:.2f} fF")
-    beta = rules.cf / (rules.cf + ce_drawn + c0_minus)
-    return dict(c0_plus=c0_plus, c0_minus=c0_minus, gamma=gamma, ce=ce, trim=trim, ce_drawn=ce_drawn, beta=beta)
+    beta = cf / (cf + ce_drawn + c0_minus)
+    return dict(c0_plus=c0_plus, c0_minus=c0_minus, cf=cf, gamma=gamma, ce=ce, trim=trim, ce_drawn=ce_drawn,
+                beta=beta)
+
+
+def annotation_row(rules, sizes, sizing):
+    """Report row of the gates' wiring taken from the annotation."""
+    annotation = rules.annotation
+    wiring = {name: value * 1e15 for name, value in rules.wiring.items()}
+    step = annotate.trim_step_ff(sizes.trim_side)
+    sizing.add("floating-gate wiring",
+               f"fg_plus {wiring['fg_plus']:.2f} fF, fg_minus {wiring['fg_minus']:.2f} fF",
+               f"from {annotation.path}, generated from {annotation.extracted}, in place of the description's "
+               f"estimates. C0+ and C0- take these, sum(Cin) takes fg_plus's {wiring['fg_plus_inputs']:.2f} fF "
+               f"to the inputs and Cf takes fg_minus's {wiring['fg_minus_sum']:.2f} fF to sum. One grid step of "
+               f"the trim is {step:.3f} fF.")
 
 
 def miller_rule(rules, sizes, sizing, found):
@@ -453,6 +481,7 @@ def stage_values(rules, sizes, corner, wiring):
     trim = equations.mim_capacitance_ff(sizes.trim_side, sizes.trim_side, at.passives) * 1e-15
     cc = equations.mim_capacitance_ff(sizes.cc_side, sizes.cc_side, at.passives) * 1e-15
     c0_minus = c0_of(pair) + sizes.sw2 * rules.off_per_um(at.table) + wiring["fg_minus"]
+    cf = rules.cf * scale + wiring["fg_minus_sum"]
     return smallsignal.StageValues(
         gm1=pair.gm, gds1=pair.gds, gm3=load.gm, gds3=load.gds,
         c_d1=2 * (load.cgs + load.cgb) + load.cgd + pair_width * junction_n + load_width * junction_p
@@ -463,7 +492,7 @@ def stage_values(rules, sizes, corner, wiring):
         c_out=rules.load + sink_width * junction_n + second_width * junction_p + wiring["sum"],
         cc=cc + wiring["cz_sum"],
         rz=equations.poly_resistance_ohm(RESISTOR_WIDTH, sizes.rz_length, *rules.poly_corner(corner)),
-        cf=rules.cf * scale, c_fgm=sizes.ce_units * rules.unit * scale + trim + c0_minus,
+        cf=cf, c_fgm=sizes.ce_units * rules.unit * scale + trim + c0_minus,
         r_switch=rules.ron_um(at.table) / sizes.sw2,
         c_cz=wiring["cz"])
 
@@ -507,7 +536,7 @@ def predicted_figures(rules, sizes, sizing, found):
     typical = sizing.model.figures("tt", extracted=False)
     beta = found["beta"]
     finite = equations.finite_gain_factor(typical["open_loop_gain_db"], beta)
-    gain = equations.closed_loop_gain(found["gamma"], found["ce_drawn"], rules.cf, found["c0_minus"]) * finite
+    gain = equations.closed_loop_gain(found["gamma"], found["ce_drawn"], found["cf"], found["c0_minus"]) * finite
     supply = rules.tail + rules.second
     off = rules.off_per_um("tt")
     sizing.figures.update({
@@ -519,7 +548,9 @@ def predicted_figures(rules, sizes, sizing, found):
         "c0_minus_tables_ff": (found["c0_pair"] + sizes.sw2 * off) * 1e15,
         "ce_ff": found["ce"] * 1e15, "ce_drawn_ff": found["ce_drawn"] * 1e15, "ce_units": sizes.ce_units,
         "trim_side_um": sizes.trim_side, "trim_ff": found["trim"] * 1e15, "unit_ff": rules.unit * 1e15,
-        "gain_ratio": (found["ce_drawn"] + found["c0_minus"]) / rules.cf, "cf_ff": rules.cf * 1e15,
+        "gain_ratio": (found["ce_drawn"] + found["c0_minus"]) / found["cf"], "cf_ff": rules.cf * 1e15,
+        "cf_wiring_ff": rules.wiring["fg_minus_sum"] * 1e15, "inputs_wiring_ff": rules.wiring["fg_plus_inputs"] * 1e15,
+        "trim_step_ff": annotate.trim_step_ff(sizes.trim_side),
         "cc_ff": found["cc"] * 1e15, "rz_ohm": found["rz"],
         "gbw_mhz": typical["gbw_mhz"], "open_loop_gain_db": typical["open_loop_gain_db"],
         "supply_ua": supply * 1e6, "slew_v_per_us": rules.tail / found["cc"] * 1e-6,
@@ -607,13 +638,20 @@ def report(sizing, description, generator):
     for label, key, unit in PREDICTED:
         lines.append(f"| {label} | {figures[key]:.4g}{unit} |")
     wiring = ", ".join(f"{name} {value:g} fF" for name, value in vars(description.amplifier.wiring_ff).items())
+    estimates = f"the description's wiring estimates ({wiring})"
+    annotation = description.amplifier.annotation
+    if annotation is not None:
+        internal = ", ".join(f"{name} {value:g} fF" for name, value in vars(description.amplifier.wiring_ff).items()
+                             if name not in annotate.GATES)
+        estimates = (f"the description's wiring of the internal nodes ({internal}) and the gates' wiring from "
+                     f"{annotation.path} (fg_plus {annotation.fg_plus.total_ff:.2f} fF, fg_minus "
+                     f"{annotation.fg_minus.total_ff:.2f} fF and {annotation.fg_minus.signal_total_ff:.2f} fF to sum)")
     lines += ["", "## Loop by corner", "",
               "The small-signal model of the amplifier with the transistors at the table of each corner's process "
               "and temperature, the pair's source at that corner's vdd/2, the capacitors and Rz at the corner's own "
               "passives, and SW2's on resistance in the reset loop. The pole-zero pair of SW2 and Cf is "
-              "(1 + s R2 Cf) / (1 + s R2 (Cf + Ce + C0-)). All columns but one carry the description's wiring "
-              f"estimates ({wiring}), which stand for the extracted cell; the schematic's reset margin leaves them "
-              "out.", "",
+              f"(1 + s R2 Cf) / (1 + s R2 (Cf + Ce + C0-)). All columns but one carry {estimates}, which stand "
+              "for the extracted cell; the schematic's reset margin leaves them out.", "",
               "| Corner | Reset UGF | Reset margin | Reset margin, schematic | R2 Cf, R2 (Cf + Ce + C0-) "
               "| Evaluation UGF | Evaluation margin | GBW | Open-loop gain | Pair source |",
               "|---|---|---|---|---|---|---|---|---|---|"]
