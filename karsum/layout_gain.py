@@ -1,23 +1,23 @@
-"""Summing stage gain from the extracted capacitor array."""
+"""Summing stage gain from the extracted digit."""
 
 import math
 import re
 import sys
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from karsum import equations
+from karsum import equations, summing_amp, summing_array
 from karsum.description import load_description
 from karsum.equations import Weights
 from karsum.errors import KarsumError, Parser, UsageError
-from karsum.summing_amp import size
 
-CELL = "summing_array"
 DESCRIPTION = "designs/sd4_digit.yaml"
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+KIT_PREFIX = "sky130_fd_pr__"
 INPUTS = Weights.keys()
 GATES = ("fg_plus", "fg_minus")
-NEEDED_PORTS = (*INPUTS, "fg_plus", "fg_minus", "sum", "vref")
+NEEDED_NETS = (*INPUTS, *GATES, "sum", "vref")
 GROUND = "0"
 
 # Resistors up to 1 MOhm join two nets into one, because the gain is a settled charge ratio. The
@@ -29,6 +29,9 @@ JOIN_OHMS = 1e6
 RATIO_TOLERANCE_UNITS = 0.5
 GAMMA_TOLERANCE = 0.01
 
+# MIM sides are compared on a 1 nm grid, finer than the layout's 5 nm
+SIDE_DECIMALS = 3
+
 
 class ExtractionError(KarsumError):
     pass
@@ -36,24 +39,31 @@ class ExtractionError(KarsumError):
 
 @dataclass
 class Array:
+    """Capacitance between nets of a flat extraction in fF: the summing units and the wiring."""
     cell: str
     ports: list
     pairs: dict
+    unit_pairs: dict
+    units: Counter
     driven: set
     joined: dict
+    other_mims: int = 0
+    devices: int = 0
 
-    def coupled_to(self, net):
-        return {other: value for pair, value in self.pairs.items() if net in pair
-                for other in pair if other != net}
+    def coupled_to(self, net, units_only=False):
+        pairs = self.unit_pairs if units_only else self.pairs
+        return {other: value for pair, value in pairs.items() if net in pair for other in pair if other != net}
 
 
 @dataclass
 class Gain:
     cf: float
+    cf_wiring: float
     ce: float
     c0_minus_array: float
     c0_minus_tables: float
     inputs: dict
+    inputs_wiring: float
     c0_plus_array: float
     c0_plus_tables: float
 
@@ -113,8 +123,6 @@ def _two_terminal(tokens, where, what, unit):
 
 
 def _mim(tokens, where):
-    if len(tokens) < 4 or tokens[3] != MIM_MODEL:
-        raise ExtractionError(f"{where}: only {MIM_MODEL} devices belong in {CELL}, got {' '.join(tokens)!r}")
     sizes = {}
     for parameter in tokens[4:]:
         key, equals, value = parameter.partition("=")
@@ -126,11 +134,24 @@ def _mim(tokens, where):
             raise ExtractionError(f"{where}: the MIM device has no {key}")
         if sizes[key] <= 0:
             raise ExtractionError(f"{where}: the MIM device's {key} {sizes[key]:g} is not above zero")
-    return tokens[1], tokens[2], equations.mim_capacitance_ff(sizes["w"], sizes["l"])
+    return tokens[1], tokens[2], sizes["w"], sizes["l"]
 
 
-def _joined(path, ports, resistors):
-    # Give every net joined through resistors one name, the port's or ground's if it has one
+def _device_nets(tokens, where):
+    # Take the nets of a kit device, which end at its model
+    positional = [token for token in tokens[1:] if "=" not in token]
+    if len(positional) < 3:
+        raise ExtractionError(f"{where}: a device needs two nets and a model, got {' '.join(tokens)!r}")
+    model = positional[-1]
+    if not model.startswith(KIT_PREFIX):
+        raise ExtractionError(f"{where}: {model} is not a device of the kit, so the extraction is not flat")
+    if model.startswith(KIT_PREFIX + "cap_"):
+        raise ExtractionError(f"{where}: only {MIM_MODEL} capacitors are read, got {model}")
+    return positional[:-1]
+
+
+def _joined(path, named, resistors):
+    # Give every net joined through resistors one name, a named net's or ground's if it has one
     group = {}
 
     def root(net):
@@ -146,16 +167,19 @@ def _joined(path, ports, resistors):
         members.setdefault(root(net), []).append(net)
     names = {}
     for nets in members.values():
-        named = sorted(net for net in nets if net in ports)
-        if len(named) > 1:
-            raise ExtractionError(f"{path}: the ports {' and '.join(named)} are joined through resistors")
-        name = named[0] if named else GROUND if GROUND in nets else min(nets)
+        kept = sorted(net for net in nets if net in named)
+        if len(kept) > 1:
+            raise ExtractionError(f"{path}: the nets {' and '.join(kept)} are joined through resistors")
+        name = kept[0] if kept else GROUND if GROUND in nets else min(nets)
         names.update({net: name for net in nets if net != name})
     return names
 
 
-def read_extracted(path, cell=CELL):
-    """Capacitance between every pair of nets of Magic's extracted netlist, in fF."""
+def read_extracted(path, cell=None):
+    """Summing units and wiring capacitance between the nets of Magic's flat extraction, in fF.
+
+    The summing units are the MIMs with their top plate on fg_plus or fg_minus. The MIMs of other
+    cells and the transistors add nothing, since the gm/ID tables carry the devices on the gates."""
     path = Path(path)
     if not path.is_file():
         raise ExtractionError(f"{path} does not exist")
@@ -163,11 +187,15 @@ def read_extracted(path, cell=CELL):
     if not [text for _, text in lines if not text.startswith("*")]:
         raise ExtractionError(f"{path} is empty")
 
+    name = None
     ports = None
     ended = False
     elements = set()
     driven = {GROUND}
+    terminals = set()
+    devices = 0
     capacitors = []
+    mims = []
     resistors = []
     for number, text in lines:
         where = f"{path}, line {number}"
@@ -184,18 +212,20 @@ def read_extracted(path, cell=CELL):
             continue
         if kind == ".subckt":
             if ports is not None:
-                raise ExtractionError(f"{where}: a second .subckt")
-            if len(tokens) < 2 or tokens[1] != cell:
+                raise ExtractionError(f"{where}: a second .subckt, but the extraction must be flat")
+            if len(tokens) < 2:
+                raise ExtractionError(f"{where}: the .subckt has no name")
+            if cell is not None and tokens[1] != cell:
                 raise ExtractionError(f"{where}: expected .subckt {cell}, got {text!r}")
-            ports = tokens[2:]
+            name, ports = tokens[1], tokens[2:]
             continue
         if kind == ".ends":
-            if ports is None or len(tokens) > 2 or (len(tokens) == 2 and tokens[1] != cell):
-                raise ExtractionError(f"{where}: {text!r} does not close .subckt {cell}")
+            if ports is None or len(tokens) > 2 or (len(tokens) == 2 and tokens[1] != name):
+                raise ExtractionError(f"{where}: {text!r} does not close .subckt {name or cell}")
             ended = True
             continue
         if ports is None:
-            raise ExtractionError(f"{where}: {text!r} comes before .subckt {cell}")
+            raise ExtractionError(f"{where}: {text!r} comes before .subckt")
 
         # Sort the elements
         if kind in elements:
@@ -203,52 +233,86 @@ def read_extracted(path, cell=CELL):
         elements.add(kind)
         if kind.startswith("c"):
             capacitors.append(_two_terminal(tokens, where, "capacitance", 1e15))
+        elif kind.startswith("x") and len(tokens) > 3 and tokens[3] == MIM_MODEL:
+            mims.append((*_mim(tokens, where), where))
         elif kind.startswith("x"):
-            capacitors.append(_mim(tokens, where))
+            terminals.update(_device_nets(tokens, where))
+            devices += 1
         elif kind.startswith("r"):
             resistors.append(_two_terminal(tokens, where, "resistance", 1.0))
         else:
-            raise ExtractionError(f"{where}: {text!r} is not understood")
+            raise ExtractionError(f"{path}, line {number}: {text!r} is not understood")
 
     if ports is None:
-        raise ExtractionError(f"{path} holds no .subckt {cell}")
+        raise ExtractionError(f"{path} holds no .subckt")
     if not ended:
-        raise ExtractionError(f"{path} has no .ends for {cell}")
+        raise ExtractionError(f"{path} has no .ends for {name}")
 
-    # Add each capacitor to its pair of nets, dummies and shorted ones to none
-    joined = _joined(path, ports, resistors)
-    pairs = {}
+    # Name the nets joined through resistors
+    joined = _joined(path, set(ports) | set(NEEDED_NETS), resistors)
+    terminals = {joined.get(net, net) for net in terminals}
+    nets = {joined.get(net, net) for first, second, _ in capacitors for net in (first, second)}
+    nets |= terminals | set(ports)
+    driven |= terminals | set(ports)
+
+    # Keep the units whose top plate is on a gate, and refuse a unit turned over
+    unit_pairs = {}
+    units = Counter()
+    other_mims = 0
+    for top, bottom, width, length, where in mims:
+        top, bottom = joined.get(top, top), joined.get(bottom, bottom)
+        nets.update((top, bottom))
+        if top not in GATES and bottom in GATES:
+            raise ExtractionError(f"{where}: a MIM has its bottom plate on {bottom}, but every summing unit "
+                                  "has its top plate on its gate")
+        if top not in GATES or top == bottom:
+            other_mims += 1
+            continue
+        units[(top, bottom, round(width, SIDE_DECIMALS), round(length, SIDE_DECIMALS))] += 1
+        pair = tuple(sorted((top, bottom)))
+        unit_pairs[pair] = unit_pairs.get(pair, 0.0) + equations.mim_capacitance_ff(width, length)
+
+    # Add each capacitor to its pair of nets, shorted ones to none
+    pairs = dict(unit_pairs)
     for first, second, value in capacitors:
         first, second = joined.get(first, first), joined.get(second, second)
         if first != second:
             pair = tuple(sorted((first, second)))
             pairs[pair] = pairs.get(pair, 0.0) + value
-    return Array(cell, ports, pairs, driven | set(ports), joined)
+    missing = [net for net in NEEDED_NETS if net not in nets]
+    if missing:
+        raise ExtractionError(f"{path} has no net {', '.join(missing)}, so it is not an extraction of the "
+                              "summing stage")
+    return Array(name, ports, pairs, unit_pairs, units, driven, joined, other_mims, devices)
 
 
 # Gain and comparison
 
 def layout_gain(array, c0_plus_tables_ff, c0_minus_tables_ff):
-    missing = [port for port in NEEDED_PORTS if port not in array.ports]
-    if missing:
-        raise ExtractionError(f"{array.cell} lacks the ports {', '.join(missing)}")
-
     # Refuse a gate coupled to a net that nothing drives, such as a plate left unconnected
     for gate in GATES:
         loose = sorted(net for net in array.coupled_to(gate) if net not in array.driven)
         if loose:
             raise ExtractionError(f"{gate} couples to {', '.join(loose)}, which is neither a port of "
-                                  f"{array.cell} nor ground")
+                                  f"{array.cell}, ground nor a device's terminal")
 
+    # Split each gate's capacitance as the sizing does, with the wiring to vref in C0-
     minus = array.coupled_to("fg_minus")
+    minus_units = array.coupled_to("fg_minus", units_only=True)
     plus = array.coupled_to("fg_plus")
+    plus_units = array.coupled_to("fg_plus", units_only=True)
+    cf = minus.get("sum", 0.0)
+    ce = minus_units.get("vref", 0.0)
+    inputs = {net: plus.get(net, 0.0) for net in INPUTS}
     gain = Gain(
-        cf=minus.get("sum", 0.0),
-        ce=minus.get("vref", 0.0),
-        c0_minus_array=sum(value for net, value in minus.items() if net not in ("sum", "vref")),
+        cf=cf,
+        cf_wiring=cf - minus_units.get("sum", 0.0),
+        ce=ce,
+        c0_minus_array=sum(minus.values()) - cf - ce,
         c0_minus_tables=c0_minus_tables_ff,
-        inputs={net: plus.get(net, 0.0) for net in INPUTS},
-        c0_plus_array=sum(value for net, value in plus.items() if net not in INPUTS),
+        inputs=inputs,
+        inputs_wiring=sum(inputs.values()) - sum(plus_units.get(net, 0.0) for net in INPUTS),
+        c0_plus_array=sum(plus.values()) - sum(inputs.values()),
         c0_plus_tables=c0_plus_tables_ff,
     )
     if gain.cf <= 0:
@@ -267,9 +331,13 @@ class Comparison:
     failures: list
 
 
+def sized_cf_ff(figures):
+    return figures["cf_ff"] + figures["cf_wiring_ff"]
+
+
 def compare(gain, figures):
     ratio_difference = gain.ratio - figures["gain_ratio"]
-    ratio_tolerance = RATIO_TOLERANCE_UNITS * figures["unit_ff"] / figures["cf_ff"]
+    ratio_tolerance = RATIO_TOLERANCE_UNITS * figures["unit_ff"] / sized_cf_ff(figures)
     gamma_difference = gain.gamma / figures["gamma"] - 1
     failures = []
     if abs(ratio_difference) > ratio_tolerance:
@@ -281,27 +349,54 @@ def compare(gain, figures):
     return Comparison(ratio_difference, ratio_tolerance, gamma_difference, GAMMA_TOLERANCE, failures)
 
 
-def check(path, figures):
+def sized_units(circuit):
+    """MIM count of the sized summing array by (top, bottom, w, l)."""
+    unit = circuit.unit_capacitor
+    units = Counter()
+    for capacitor in circuit.capacitors:
+        width, length = (unit["w"], unit["l"]) if capacitor.is_unit else (capacitor.w, capacitor.l)
+        units[(capacitor.top, capacitor.bottom, round(width, SIDE_DECIMALS),
+               round(length, SIDE_DECIMALS))] += capacitor.units
+    return units
+
+
+def unit_differences(found, sized):
+    """Each size and pair of nets whose MIM count in the layout differs from the sizing's."""
+    differences = []
+    for key in sorted(set(found) | set(sized)):
+        top, bottom, width, length = key
+        if found[key] != sized[key]:
+            differences.append(f"{top} to {bottom} has {found[key]} MIMs of {width:g} x {length:g} um against "
+                               f"the sizing's {sized[key]}")
+    return differences
+
+
+def check(path, figures, cell=None):
     """Gain and comparison of one extracted netlist against the sizing's figures at tt."""
-    array = read_extracted(path)
+    array = read_extracted(path, cell)
     gain = layout_gain(array, figures["c0_plus_tables_ff"], figures["c0_minus_tables_ff"])
     return gain, compare(gain, figures)
 
 
 def table(gain, comparison, figures):
     unit = figures["unit_ff"]
+    gamma = figures["gamma"]
     rows = [
-        ("Cf, fg_minus to sum", gain.cf),
-        ("Ce, fg_minus to vref", gain.ce),
-        ("C0- of the array", gain.c0_minus_array),
-        ("C0- of the amplifier", gain.c0_minus_tables),
-        *[(f"Cin, fg_plus to {net}", value) for net, value in gain.inputs.items()],
-        ("sum(Cin)", gain.sum_inputs),
-        ("C0+ of the array", gain.c0_plus_array),
-        ("C0+ of the amplifier", gain.c0_plus_tables),
+        ("Cf, fg_minus to sum", gain.cf, sized_cf_ff(figures)),
+        ("  wiring to sum", gain.cf_wiring, figures["cf_wiring_ff"]),
+        ("Ce, units to vref", gain.ce, figures["ce_drawn_ff"]),
+        ("C0- of the layout", gain.c0_minus_array, figures["c0_minus_ff"] - figures["c0_minus_tables_ff"]),
+        ("C0- of the amplifier", gain.c0_minus_tables, figures["c0_minus_tables_ff"]),
+        *[(f"Cin, fg_plus to {net}", value, None) for net, value in gain.inputs.items()],
+        ("sum(Cin)", gain.sum_inputs, gamma / (1 - gamma) * figures["c0_plus_ff"]),
+        ("  wiring to the inputs", gain.inputs_wiring, figures["inputs_wiring_ff"]),
+        ("C0+ of the layout", gain.c0_plus_array, figures["c0_plus_ff"] - figures["c0_plus_tables_ff"]),
+        ("C0+ of the amplifier", gain.c0_plus_tables, figures["c0_plus_tables_ff"]),
     ]
-    lines = [f"{'Capacitance':<30} {'fF':>9} {'units':>7}"]
-    lines += [f"{name:<30} {value:9.2f} {value / unit:7.2f}" for name, value in rows]
+    lines = [f"{'Capacitance':<30} {'fF':>9} {'units':>7} {'sizing fF':>10}"]
+    for name, value, sized in rows:
+        sized_text = "" if sized is None else f"{sized:10.2f}"
+        lines.append(f"{name:<30} {value:9.2f} {value / unit:7.2f} {sized_text}".rstrip())
     lines += [
         "",
         f"{'Figure':<30} {'layout':>9} {'sizing':>9} {'difference':>11} {'tolerance':>10}",
@@ -317,42 +412,52 @@ def table(gain, comparison, figures):
 
 def parser():
     main_parser = Parser(prog="python3 -m karsum.layout_gain",
-                         description=f"Gain of the summing stage from the extracted {CELL}, against the sizing.")
+                         description="Gain of the summing stage from the extracted digit, against the sizing.")
     main_parser.add_argument("extracted")
     main_parser.add_argument("--description", default=DESCRIPTION)
     return main_parser
 
 
-def sized_figures(description):
-    return size(load_description(description)).figures
+def sizing_of(description_path):
+    """Cell name, figures at tt and sized summing array of a description."""
+    description = load_description(description_path)
+    amplifier = summing_amp.size(description)
+    array = summing_array.size(description, amplifier)
+    return description.digit.name, amplifier.figures, array.circuit
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
+    cell = "the digit"
 
     # Any failure to run is a FAIL, never a pass
     try:
         arguments = parser().parse_args(argv)
-        print(f"layout_gain: reading {arguments.extracted}, sizing {arguments.description} at tt", flush=True)
-        array = read_extracted(arguments.extracted)
+        print(f"layout_gain: sizing {arguments.description} at tt", flush=True)
+        cell, figures, sized_array = sizing_of(arguments.description)
+        print(f"layout_gain: reading {arguments.extracted}, cell {cell}", flush=True)
+        array = read_extracted(arguments.extracted, cell)
+        print(f"layout_gain: {sum(array.units.values())} summing units, and {array.other_mims} other MIMs and "
+              f"{array.devices} devices that add nothing")
         for net, name in sorted(array.joined.items()):
             print(f"layout_gain: {net} is joined to {'ground' if name == GROUND else name} through resistors")
-        figures = sized_figures(arguments.description)
         gain = layout_gain(array, figures["c0_plus_tables_ff"], figures["c0_minus_tables_ff"])
         comparison = compare(gain, figures)
+        differences = unit_differences(array.units, sized_units(sized_array))
     except (UsageError, KarsumError, OSError, UnicodeDecodeError) as problem:
-        print(f"layout_gain: {CELL} FAIL (error: {problem})")
+        print(f"layout_gain: {cell} FAIL (error: {problem})")
         return 1
     except Exception as problem:
-        print(f"layout_gain: {CELL} FAIL (error: {type(problem).__name__}: {problem})")
+        print(f"layout_gain: {cell} FAIL (error: {type(problem).__name__}: {problem})")
         return 1
 
     for line in table(gain, comparison, figures):
         print(line)
-    if comparison.failures:
-        print(f"layout_gain: {CELL} FAIL ({'; '.join(comparison.failures)})")
+    failures = comparison.failures + differences
+    if failures:
+        print(f"layout_gain: {cell} FAIL ({'; '.join(failures)})")
         return 1
-    print(f"layout_gain: {CELL} PASS")
+    print(f"layout_gain: {cell} PASS")
     return 0
 
 

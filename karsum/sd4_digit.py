@@ -107,10 +107,15 @@ def gain_of(figures, array, wiring=True, short_units=0):
     cf_units = next(c.units for c in array.capacitors if c.name == "CF") - short_units
     ce = figures["ce_units"] * unit_ff + figures["trim_ff"]
     inputs = sum(c.units for c in array.capacitors if c.is_unit and c.top == "fg_plus") * unit_ff
+    cf = cf_units * unit_ff
     c0_plus = figures["c0_plus_ff"] if wiring else figures["c0_plus_tables_ff"]
     c0_minus = figures["c0_minus_ff"] if wiring else figures["c0_minus_tables_ff"]
+
+    # Add the gates' wiring to the inputs and to sum where the sizing adds it
+    if wiring:
+        inputs += figures["inputs_wiring_ff"]
+        cf += figures["cf_wiring_ff"]
     gamma = equations.gamma(inputs, c0_plus)
-    cf = cf_units * unit_ff
     beta = cf / (cf + ce + c0_minus)
     finite = equations.finite_gain_factor(figures["open_loop_gain_db"], beta)
     return equations.closed_loop_gain(gamma, ce, cf, c0_minus) * finite

@@ -155,3 +155,42 @@ def test_prediction_with_cf_one_unit_short_misses_by_about_46_mv(sized):
     worst = max(abs(a - b) for a, b in zip(good, short))
     print(f"Cf one unit short moves the sum by up to {1000 * worst:.1f} mV")
     assert 0.040 < worst < 0.052
+
+
+# Gain with the gates' wiring
+
+HAND_FIGURES = {"unit_ff": 10.0, "ce_units": 7, "trim_ff": 5.0, "c0_plus_ff": 20.0, "c0_minus_ff": 15.0,
+                "c0_plus_tables_ff": 12.0, "c0_minus_tables_ff": 9.0, "inputs_wiring_ff": 40.0, "cf_wiring_ff": 6.0,
+                "open_loop_gain_db": 60.0}
+
+
+@pytest.mark.parametrize("wiring, short_units, expected", [
+    # sum(Cin) 400 + 40, Cf 60 + 6, Ce 75, C0+ 20, C0- 15: 440/460 (1 + 90/66), A beta = 1000 * 66/156
+    (True, 0, 2.255538),
+    # Cf one unit short keeps its wiring: 440/460 (1 + 90/56), A beta = 1000 * 56/146
+    (True, 1, 2.487304),
+    # The tables' C0 alone and no wiring: 400/412 (1 + 84/60), A beta = 1000 * 60/144
+    (False, 0, 2.324518),
+], ids=["wiring", "cf_short", "tables_only"])
+def test_gain_with_the_gates_wiring_by_hand(sized, wiring, short_units, expected):
+    array = sized[3].circuit
+    gain = sd4_digit.gain_of(HAND_FIGURES, array, wiring=wiring, short_units=short_units)
+    print(f"wiring {wiring}, Cf short by {short_units}: gain {gain:.6f}, by hand {expected:.6f}")
+    assert gain == pytest.approx(expected, abs=2e-6)
+
+    # Leaving the inputs' and Cf's wiring out gives 400/420 (1 + 90/60) at 1000 * 60/150, 2.375015
+    if wiring and not short_units:
+        assert abs(gain - 2.375015) > 0.1
+
+
+def test_gain_with_wiring_is_the_sizings_closed_loop_gain():
+    # The test description of layout_gain reads an annotation, so both wiring terms are not zero
+    description = load_description(ROOT / "tests" / "cases" / "layout_gain_digit.yaml")
+    amplifier = summing_amp.size(description)
+    array = summing_array.size(description, amplifier)
+    figures = amplifier.figures
+    print(f"inputs wiring {figures['inputs_wiring_ff']:.2f} fF, Cf wiring {figures['cf_wiring_ff']:.2f} fF")
+    assert figures["inputs_wiring_ff"] > 10 and figures["cf_wiring_ff"] > 1
+    gain = sd4_digit.gain_of(figures, array.circuit)
+    print(f"gain {gain:.6f}, the sizing's {figures['closed_loop_gain']:.6f}")
+    assert gain == pytest.approx(figures["closed_loop_gain"], rel=1e-9)

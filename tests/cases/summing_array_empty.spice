@@ -1,1 +1,0 @@
-* summing_array test case: an extracted netlist with nothing after its title line
