@@ -1,6 +1,7 @@
 """Common-centroid patterns of capacitor arrays."""
 
 import math
+from fractions import Fraction
 
 
 class PatternError(ValueError):
@@ -101,13 +102,97 @@ def middle_net(groups_by_net):
     return inner, outer
 
 
+def free_pattern(cells, groups, rows, columns, ratio=1.0):
+    """Fill a block of mirrored cells that holds one or two cells more than its units, leaving those free.
+
+    The block is filled in mirrored pairs as if one group held the spare cells too: the smallest odd
+    group for one free cell, the smallest group for a mirrored pair. Its cells nearest the centre are
+    freed. Units of groups of two or more are then swapped while the worst centroid offset, in pitches
+    along either axis, falls, and no swap adds a group to a row, so that no row needs more bottom-plate
+    lines than the mirrored fill gave it.
+    """
+    counts = dict(groups)
+    free = len(cells) - sum(counts.values())
+    odd = sorted((name for name in counts if counts[name] % 2), key=lambda n: (counts[n], n))
+    if free == 1 and odd:
+        padded_name = odd[0]
+    elif free == 2 and counts:
+        padded_name = min(counts, key=lambda n: (counts[n], n))
+    else:
+        raise PatternError("a block with free cells needs one cell more than an odd count, or two more")
+    padded = dict(counts)
+    padded[padded_name] += free
+    pattern = fill_pattern(cells, list(padded.items()), rows, columns, ratio)
+
+    # Free the padded group's cells nearest the centre, as a mirrored pair when two are free
+    def mirror(cell):
+        return rows - 1 - cell[0], columns - 1 - cell[1]
+
+    middle = ((rows - 1) / 2, (columns - 1) / 2)
+    own = sorted((cell for cell in cells if pattern[cell] == padded_name),
+                 key=lambda cell: (abs(cell[0] - middle[0]) + abs(cell[1] - middle[1]), cell))
+    if free == 1:
+        freed = own[:1]
+    else:
+        first = next((cell for cell in own if cell != mirror(cell) and pattern.get(mirror(cell)) == padded_name),
+                     None)
+        if first is None:
+            raise PatternError("no mirrored pair of cells to leave free")
+        freed = [first, mirror(first)]
+    for cell in freed:
+        del pattern[cell]
+
+    # Sum each group's offsets from the centre, in half pitches
+    sums = {name: [0, 0] for name in counts}
+    for (row, column), name in pattern.items():
+        sums[name][0] += 2 * row - rows + 1
+        sums[name][1] += 2 * column - columns + 1
+
+    def score(sums):
+        offsets = [(Fraction(abs(row), counts[name]), Fraction(abs(column), counts[name]))
+                   for name, (row, column) in sums.items() if counts[name] > 1]
+        worst = max((max(offset) for offset in offsets), default=0)
+        return worst, sum(row * row + column * column for row, column in offsets)
+
+    def row_groups(row, changed=None, group=None):
+        return {group if cell == changed else name for cell, name in pattern.items() if cell[0] == row}
+
+    # Swap units while the worst centroid improves
+    allowed = {row: len(row_groups(row)) for row in range(rows)}
+    movable = sorted(cell for cell, name in pattern.items() if counts[name] > 1)
+    current = score(sums)
+    while True:
+        best = None
+        for index, first in enumerate(movable):
+            for second in movable[index + 1:]:
+                a, b = pattern[first], pattern[second]
+                if a == b:
+                    continue
+                step = (2 * (second[0] - first[0]), 2 * (second[1] - first[1]))
+                trial = dict(sums)
+                trial[a] = [sums[a][0] + step[0], sums[a][1] + step[1]]
+                trial[b] = [sums[b][0] - step[0], sums[b][1] - step[1]]
+                value = score(trial)
+                if value >= current or (best is not None and value >= best[0]):
+                    continue
+                if first[0] != second[0] and (len(row_groups(first[0], first, b)) > allowed[first[0]]
+                                              or len(row_groups(second[0], second, a)) > allowed[second[0]]):
+                    continue
+                best = (value, first, second, trial)
+        if best is None:
+            return pattern
+        current, first, second, sums = best
+        pattern[first], pattern[second] = pattern[second], pattern[first]
+
+
 def split_pattern(first, second, ratio=1.0):
     """Two top-plate nets in one grid: the net with fewer units in the middle columns, the other on both sides.
 
     first and second are lists of (group, units), and a tie keeps their order. Returns rows, columns,
     the middle columns and the pattern of (row, column) to group. The grid with the fewest cells, dummy
-    ring included, wins, then the one nearest square in um. Spare cells must lie in the first or last
-    column, where the dummy ring beside them ties them to vss.
+    ring included, wins, then the one with fewer free middle cells, then the one nearest square in um.
+    Spare cells of the outer net must lie in the first or last column, where the dummy ring beside them
+    ties them to vss. A middle block may leave one cell free for an odd count, or a mirrored pair.
     """
     inner, outer = sorted((first, second), key=lambda groups: sum(count for _, count in groups))
     inner_units = sum(count for _, count in inner)
@@ -122,15 +207,20 @@ def split_pattern(first, second, ratio=1.0):
         first = side
         inner_cells = [(r, c) for r in range(rows) for c in range(first, first + inner_columns)]
         outer_cells = [(r, c) for r in range(rows) for c in range(columns) if not first <= c < first + inner_columns]
+        free = len(inner_cells) - inner_units
         try:
-            pattern = fill_pattern(inner_cells, inner, rows, columns, ratio)
+            if free == 1 and inner_units % 2 or free == 2:
+                pattern = free_pattern(inner_cells, inner, rows, columns, ratio)
+            else:
+                free = 0
+                pattern = fill_pattern(inner_cells, inner, rows, columns, ratio)
             pattern.update(fill_pattern(outer_cells, outer, rows, columns, ratio))
         except PatternError:
             continue
         spare = [cell for cell in inner_cells + outer_cells if cell not in pattern]
-        if any(column not in (0, columns - 1) for _, column in spare):
+        if sum(1 for _, column in spare if column not in (0, columns - 1)) > free:
             continue
-        cost = ((rows + 2) * (columns + 2), abs(columns - rows * ratio), rows)
+        cost = ((rows + 2) * (columns + 2), free, abs(columns - rows * ratio), rows)
         if best is None or cost < best[0]:
             best = (cost, rows, columns, list(range(first, first + inner_columns)), pattern)
     if best is None:

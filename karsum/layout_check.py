@@ -462,6 +462,10 @@ class Plates:
         plates = unit.tops + unit.bottoms
         return len(unit.bottoms) == 1 and all(self.extraction.net_names(net) == {self.ground_name} for net in plates)
 
+    def is_shorted(self, unit):
+        # Both plates on one net hold no charge, and LVS drops such a unit as it drops a dummy
+        return len(unit.bottoms) == 1 and any(top.cluster_id == unit.bottoms[0].cluster_id for top in unit.tops)
+
     def group_title(self, key):
         top, bottom = key
         return "%s/%s" % (self.title_of_key(top), self.title_of_key(bottom))
@@ -572,17 +576,20 @@ def capacitor_arrays(extraction, ground, notes):
 def groups_of(array, plates):
     groups = {}
     for unit in array.units:
-        if not plates.is_dummy(unit) and plates.bottom(unit) is not None:
+        if not plates.is_dummy(unit) and not plates.is_shorted(unit) and plates.bottom(unit) is not None:
             groups.setdefault((plates.top(unit), plates.bottom(unit)), []).append(unit)
     return groups
 
 
 def array_note(array, plates, dbu):
     dummies = sum(1 for unit in array.units if plates.is_dummy(unit))
+    shorted = sum(1 for unit in array.units if not plates.is_dummy(unit) and plates.is_shorted(unit))
     groups = groups_of(array, plates)
     listed = ", ".join("%d %s" % (len(members), plates.group_title(key))
                        for key, members in sorted(groups.items(), key=lambda item: plates.group_title(item[0])))
-    return "%s: %s, %d dummies, groups %s" % (array.name, array.grid_text(dbu), dummies, listed or "none")
+    shorted_text = ", %d shorted to their top-plate net" % shorted if shorted else ""
+    return "%s: %s, %d dummies%s, groups %s" % (array.name, array.grid_text(dbu), dummies, shorted_text,
+                                                listed or "none")
 
 
 def array_check(extraction, ground, judge):
@@ -654,6 +661,8 @@ def judge_centroid(array, plates, dbu):
             held = "is empty"
         elif plates.is_dummy(partner):
             held = "holds a dummy"
+        elif plates.is_shorted(partner):
+            held = "holds a unit shorted to its top-plate net"
         elif mirror not in group_of:
             held = "holds a unit of no group"
         elif len(groups[group_of[mirror]]) > 1:

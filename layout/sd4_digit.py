@@ -494,21 +494,26 @@ class Builder:
     def sum_line(self):
         amp, array = self.amp, self.array
         net = "sum"
-        edge = db.Region(db.Box(amp.x + amp.width - 600, amp.y, amp.x + amp.width, amp.y + amp.height))
-        trunks = [p.bbox() for p in (amp.net(net, "met3") & edge).each()]
+        metal = amp.net(net, "met3")
+        edge = db.Region(db.Box(amp.x + amp.width - 1000, amp.y, amp.x + amp.width, amp.y + amp.height))
+        trunks = [p.bbox() for p in (metal & edge).each()]
         if not trunks:
             raise LayoutError("the amplifier has no sum trunk on its right edge")
         trunk = max(trunks, key=lambda b: b.height())
         riser_x, _ = self.riser(net)
         lines = [b for b in array.boxes(net, "met2") if b.left <= riser_x and b.height() < 1000]
         middle = (trunk.bottom + trunk.top) // 2
-        x = trunk.center().x
+        enclosed = VIA2_SIZE // 2 + 65
         for line in sorted(lines, key=lambda b: abs(b.center().y - middle)):
             y = line.center().y
-            if not trunk.bottom + PAD // 2 <= y <= trunk.top - PAD // 2:
-                continue
-            wire = db.Box(x - PAD // 2, y - PAD // 2, riser_x, y + PAD // 2)
-            if self.clear(net, MET2, "met2", wire):
+
+            def fits(x):
+                via = db.Region(db.Box(x - enclosed, y - enclosed, x + enclosed, y + enclosed))
+                wire = db.Box(x - PAD // 2, y - PAD // 2, riser_x, y + PAD // 2)
+                return (via - metal).is_empty() and self.clear(net, MET2, "met2", wire)
+
+            x = self.search(trunk.left, trunk.right, trunk.center().x, fits)
+            if x is not None:
                 self.square(net, MET2, x, y, PAD)
                 self.square(net, VIA2, x, y, VIA2_SIZE)
                 self.draw(net, MET2, x, y - WIRE // 2, riser_x + VIA1_PAD // 2, y + WIRE // 2)

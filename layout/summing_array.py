@@ -58,6 +58,8 @@ class Builder(Block):
             groups[self.inner], groups[self.outer], ratio)
         print("place: %d x %d units, %s in columns %s, %s beside them, in a ring of dummies"
               % (self.rows, self.columns, self.inner, self.inner_columns, self.outer))
+        for row, column in self.free_cells():
+            print("place: free cell at row %d, column %d, shorted to %s" % (row, column, self.inner))
 
     # Grid positions, the dummy ring included
 
@@ -68,6 +70,14 @@ class Builder(Block):
     def is_dummy(self, column, row):
         edge = column in (0, self.columns + 1) or row in (0, self.rows + 1)
         return edge or (row - 1, column - 1) not in self.pattern
+
+    def free_cells(self):
+        # Spare cells of the middle columns, as (row, column) of the pattern
+        return [(row, column) for row in range(self.rows) for column in self.inner_columns
+                if (row, column) not in self.pattern]
+
+    def is_free(self, column, row):
+        return (row - 1, column - 1) in self.free_cells()
 
     def unit_at(self, column, row):
         name = self.pattern.get((row - 1, column - 1))
@@ -120,7 +130,7 @@ class Builder(Block):
 
         # Join spare dummies inside the ring to their outer neighbour
         for (row, column) in [(r + 1, c + 1) for r in range(self.rows) for c in range(self.columns)]:
-            if not self.is_dummy(column, row):
+            if not self.is_dummy(column, row) or self.is_free(column, row):
                 continue
             if column == 1:
                 left, right = 0, 1
@@ -155,6 +165,12 @@ class Builder(Block):
                 raise LayoutError("column %d holds top plates of %s" % (column - 1, sorted(nets)))
             net = nets.pop()
             rows = self.column_rows(column, net)
+
+            # No vss reaches a free cell between the two halves of the outer net, so the column strip
+            # runs over it and its plates, joined like a dummy's, sit on this net; LVS drops it as it
+            # drops the ring's dummies.
+            if net == self.inner:
+                rows = sorted(set(rows) | {row for row in range(1, self.rows + 1) if self.is_free(column, row)})
             if rows != list(range(rows[0], rows[-1] + 1)):
                 raise LayoutError("column %d has a spare cell between its units" % (column - 1))
             x = self.strip_x(column)

@@ -2,6 +2,7 @@
 
 import json
 import shutil
+import subprocess
 import sys
 import time
 from fractions import Fraction
@@ -19,6 +20,7 @@ LAYOUT = ROOT / "layout"
 sys.path.insert(0, str(LAYOUT))
 
 import placement  # noqa: E402
+from summing_array import LINE_OFFSETS  # noqa: E402
 from simulation import generate as generate_cell  # noqa: E402
 
 BUILD = ROOT / "build"
@@ -38,6 +40,9 @@ SD4_PLUS = [("CX", 15), ("CY", 15), ("CCARRY_IN_A", 1), ("CCARRY_IN_B", 1),
             ("CCARRY_OUT_A_N", 4), ("CCARRY_OUT_B_N", 4)]
 SD4_MINUS = [("CF", 6), ("CE", 8)]
 
+# The sd4 weights with Cf one unit short, as the fault cf_short_by_one_unit draws them
+SHORT_CF_MINUS = [("CF", 5), ("CE", 8)]
+
 # The sd3 weights with an even Ce, which leaves one spare cell in an odd block
 EVEN_CE_PLUS = [("CX", 11), ("CY", 11), ("CCARRY_IN_A", 1), ("CCARRY_IN_B", 1),
                 ("CCARRY_OUT_A_N", 3), ("CCARRY_OUT_B_N", 3)]
@@ -50,6 +55,24 @@ PORTS = [("x", "in"), ("y", "in"), ("carry_in_a", "in"), ("carry_in_b", "in"), (
 CAPM = (89, 44)
 MET3 = (70, 20)
 LABEL_LAYERS = [(67, 5), (68, 5), (69, 5), (70, 5), (71, 5)]
+
+# Split patterns as drawn, top row first, with spare cells as dots
+SPLIT_LETTERS = {"CX": "X", "CY": "Y", "CCARRY_IN_A": "a", "CCARRY_IN_B": "b", "CCARRY_OUT_A_N": "A",
+                 "CCARRY_OUT_B_N": "B", "CF": "F", "CE": "E"}
+SD4_PATTERN = ["YXYEFXY.",
+               "YXBFEBYX",
+               "YXAFEYYX",
+               "XAaEEbAX",
+               "XYXEFAXY",
+               "XYBEFBXY",
+               ".YXFEYXY"]
+SHORT_CF_PATTERN = ["YXYE.XY.",
+                    "YXBFEBYX",
+                    "YXAFEYYX",
+                    "XAaEEbAX",
+                    "XYXFFAXY",
+                    "XYBEFBXY",
+                    ".YXEEYXY"]
 
 # Carry detector pattern as drawn, top row first
 DETECTOR_PATTERN = ["YXYXYXY",
@@ -262,6 +285,72 @@ def test_split_either_order_gives_one_grid(design):
     assert pattern == split.pattern, f"{design}: the swapped call gives another pattern"
 
 
+def drawn(rows, columns, pattern):
+    lines = ["".join(SPLIT_LETTERS[pattern[(row, column)]] if (row, column) in pattern else "."
+                     for column in range(columns)) for row in reversed(range(rows))]
+    print("\n".join(lines))
+    return lines
+
+
+def test_split_sd4_pattern_is_unchanged():
+    rows, columns, inner_columns, pattern = arrays.split_pattern(SD4_MINUS, SD4_PLUS, RATIO)
+    print(f"{rows} x {columns}, fg_minus in columns {inner_columns}")
+    assert (rows, columns, inner_columns) == (7, 8, [3, 4])
+    assert drawn(rows, columns, pattern) == SD4_PATTERN, "the sd4 digit's split pattern has changed"
+
+
+def test_split_odd_inner_net_leaves_one_free_cell_at_the_top():
+    rows, columns, inner_columns, pattern = arrays.split_pattern(SHORT_CF_MINUS, SD4_PLUS, RATIO)
+    print(f"{rows} x {columns}, fg_minus in columns {inner_columns}")
+    assert (rows, columns, inner_columns) == (7, 8, [3, 4]), "13 units on fg_minus leave the sd4 digit's grid"
+    free = [(row, column) for row in range(rows) for column in inner_columns if (row, column) not in pattern]
+    print(f"free cells {free}")
+    assert len(free) == 1, f"the middle columns have free cells {free}, not exactly one"
+    assert free[0][0] == rows - 1, f"the free cell {free[0]} is not at the top of its column"
+    assert drawn(rows, columns, pattern) == SHORT_CF_PATTERN, "the pattern with Cf one unit short has changed"
+
+
+@pytest.mark.parametrize("order", ["given", "reversed"])
+def test_split_odd_inner_net_in_either_order(order):
+    minus = SHORT_CF_MINUS if order == "given" else SHORT_CF_MINUS[::-1]
+    first = arrays.split_pattern(minus, SD4_PLUS, RATIO)
+    second = arrays.split_pattern(SD4_PLUS, minus, RATIO)
+    print(f"{[name for name, _ in minus]}: {first[0]} x {first[1]} and {second[0]} x {second[1]}")
+    assert first == second, "the order of the nets changes the pattern"
+    assert drawn(*first[:2], first[3]) == SHORT_CF_PATTERN, "the order of the groups changes the pattern"
+
+
+def test_split_odd_inner_net_centroids_within_a_quarter_pitch():
+    # With the free cell at the top, 5 and 8 units cannot come closer than a quarter pitch in rows
+    split = Split({"fg_plus": SD4_PLUS, "fg_minus": SHORT_CF_MINUS})
+    for name in ("CF", "CE"):
+        cells = split.cells(name)
+        rows = Fraction(sum(cell[0] for cell in cells), len(cells)) - split.centre[0]
+        columns = Fraction(sum(cell[1] for cell in cells), len(cells)) - split.centre[1]
+        print(f"{name}: centroid ({float(columns):.3f}, {float(rows):.3f}) pitches from the centre")
+        assert abs(rows) <= GROUP_REACH and abs(columns) <= GROUP_REACH, (
+            f"{name} has its centroid ({columns}, {rows}) pitches off the centre")
+
+
+def test_split_odd_inner_net_rows_fit_the_lines():
+    # Each group of a row needs one met2 line under it
+    split = Split({"fg_plus": SD4_PLUS, "fg_minus": SHORT_CF_MINUS})
+    lines = len(LINE_OFFSETS)
+    for row in range(split.rows):
+        groups = {name for (cell_row, _), name in split.pattern.items() if cell_row == row}
+        print(f"row {row}: {len(groups)} groups")
+        assert len(groups) <= lines, f"row {row} holds {len(groups)} groups, more than {lines} lines"
+
+
+def test_split_two_free_cells_take_another_grid():
+    # 12 units would leave two cells of the 7 x 2 middle block free, one more than allowed
+    rows, columns, inner_columns, pattern = arrays.split_pattern([("CF", 4), ("CE", 8)], SD4_PLUS, RATIO)
+    print(f"{rows} x {columns}, fg_minus in columns {inner_columns}")
+    free = [(row, column) for row in range(rows) for column in inner_columns if (row, column) not in pattern]
+    assert (rows, columns) != (7, 8), "12 units on fg_minus take the 7 x 8 grid"
+    assert not free, f"the middle columns have free cells {free}"
+
+
 # Pattern refusals
 
 def test_pattern_error_is_a_value_error():
@@ -291,6 +380,8 @@ ODD_WITHOUT_CENTRE = {
     "centroid_even_rows": lambda: arrays.centroid_pattern([("A", 3), ("B", 2)], 2, 3),
     "centroid_even_columns": lambda: arrays.centroid_pattern([("A", 1), ("B", 2), ("C", 2)], 3, 2),
     "split_odd_groups_on_the_outer_net": lambda: arrays.split_pattern([("F", 2)], [("A", 3), ("B", 2)], RATIO),
+    "split_odd_groups_beside_a_free_cell": lambda: arrays.split_pattern(
+        SHORT_CF_MINUS, [("CX", 15), ("CY", 14)] + SD4_PLUS[2:], RATIO),
 }
 
 
@@ -298,6 +389,23 @@ ODD_WITHOUT_CENTRE = {
 def test_odd_count_of_odd_groups_needs_a_centre_cell(case):
     with pytest.raises(PatternError) as caught:
         ODD_WITHOUT_CENTRE[case]()
+    print(f"refused: {caught.value}")
+
+
+# Grid rows, grid columns, middle columns and groups
+FREE_TOP_REFUSALS = {
+    "even_count": (5, 9, (3, 4, 5), [("CF", 6), ("CE", 8)]),
+    "two_spare_cells": (7, 8, (3, 4), [("CF", 5), ("CE", 7)]),
+    "no_spare_cell": (7, 5, (2,), [("CF", 3), ("CE", 4)]),
+}
+
+
+@pytest.mark.parametrize("case", sorted(FREE_TOP_REFUSALS))
+def test_free_top_pattern_needs_an_odd_count_one_cell_short(case):
+    rows, columns, middle, groups = FREE_TOP_REFUSALS[case]
+    cells = [(row, column) for row in range(rows) for column in middle]
+    with pytest.raises(PatternError) as caught:
+        arrays.free_top_pattern(cells, groups, rows, columns, RATIO)
     print(f"refused: {caught.value}")
 
 
@@ -529,6 +637,32 @@ def test_generator_draws_the_pattern_and_the_trim(inputs, tmp_path):
     print(f"{rows} x {columns} grid, capm plates by size {sizes}")
     expected = {unit_size: (rows + 2) * (columns + 2), trim_size: 1}
     assert sizes == expected, f"capm plates {sizes}, expected {expected}"
+
+
+def test_generator_shorts_the_free_cell_to_fg_minus(inputs, tmp_path):
+    circuit_path, devices = inputs
+    circuit = json.loads(circuit_path.read_text())
+    for name, units in SHORT_CF_MINUS:
+        set_capacitor(name, "units", units)(circuit)
+    circuit_path.write_text(json.dumps(circuit))
+    output = tmp_path / f"{CELL}.gds"
+    result = generate(circuit_path, devices, output)
+    print(result.stdout)
+    assert result.returncode == 0 and output.is_file(), f"Cf one unit short does not lay out: {result.stderr}"
+    assert "free cell at row 6, column 4, shorted to fg_minus" in result.stdout
+
+    # Trace the plates of every unit from the labelled ports
+    check = subprocess.run([sys.executable, "-m", "karsum.layout_check", "common-centroid", str(output)],
+                           cwd=ROOT, capture_output=True, text=True)
+    print(check.stdout + check.stderr)
+    note = next((line for line in check.stdout.splitlines() if " groups " in line), "")
+    assert "36 dummies, groups 1 fg_minus/fg_minus, 5 fg_minus/sum, 8 fg_minus/vref," in note, (
+        f"the traced array reads {note!r}")
+
+    # Expect the free cell to be the only finding
+    findings = [line for line in check.stdout.splitlines() if line.startswith("finding: ")]
+    assert findings and all("single fg_minus/fg_minus" in line for line in findings), (
+        f"findings other than the free cell: {findings}")
 
 
 def set_capacitor(name, key, value):

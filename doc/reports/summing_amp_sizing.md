@@ -8,12 +8,13 @@
 | bias diode MB, tail MT, sink M7 | W 30, 60 and 150 um, L 1 um | fewest fingers whose tail VDSAT at ss_cold (50.9 mV) lies 20 mV or more below the common source (71.5 mV); tail and sink repeat the diode 2 and 5 times |
 | second stage M6 | W 20 um (4 x 5), L 0.5 um, 50 uA | fewest fingers with VSD - VDSAT >= 0.28 V at sum = vref + 3 levels and vdd = 1.71 V (0.513 V - 0.213 V at ss_hot) |
 | loads M3, M4 | W 10 um (2 x 5), L 1 um | VSG nearest M6's 1.146 V at tt (1.158 V), so that the first stage's output rests where the mirror puts it, of the widths with 3 sqrt(pair^2 + (sqrt(2) Avt_p / sqrt(W L) x gm3/gm1)^2) <= 8 mV (6.0 mV) |
-| SW2 (sum to fg_minus) | 1.62 um n and p, L 0.15 and 0.35 um | R_on (Cf + Ce + C0-) ln(225 mV / 0.1 mV) <= 0.33 x 35 ns, with R_on = 6.3 kOhm um at ss_cold and the capacitors high; needs 1.56 um, or SW1's width over the injection ratio |
-| SW1 (fg_plus to vref) | 4.04 um n and p | SW2 x (sum(Cin) + C0+) / (Cf + Ce + C0-) = 2.49, the ratio that cancels the two injections at sum when SW2 opens first; settling 270 mV alone needs 4.01 um |
+| SW2 (sum to fg_minus) | 1.73 um n and p, L 0.15 and 0.35 um | R_on (Cf + Ce + C0-) ln(225 mV / 0.1 mV) <= 0.33 x 35 ns, with R_on = 6.3 kOhm um at ss_cold and the capacitors high; needs 1.60 um, or SW1's width over the injection ratio |
+| SW1 (fg_plus to vref) | 4.04 um n and p | SW2 x (sum(Cin) + C0+) / (Cf + Ce + C0-) = 2.33, the ratio that cancels the two injections at sum when SW2 opens first; settling 270 mV alone needs 4.01 um |
+| floating-gate wiring | fg_plus 50.03 fF, fg_minus 51.21 fF | from designs/sd4_digit.annotation.yaml, generated from build/extracted/sd4_digit.spice, in place of the description's estimates. C0+ and C0- take these, sum(Cin) takes fg_plus's 47.92 fF to the inputs and Cf takes fg_minus's 8.64 fF to sum. One grid step of the trim is 0.141 fF. |
 | Cf | 6 units | the description's feedback units |
-| Ce | 8 units and a 3.25 x 3.25 um trim (23.12 fF) | Ce = Cf (ratio / gamma - 1) - C0- = 162.31 fF with ratio 2.6667, gamma 0.9623 and C0- 22.65 fF |
-| Cc | 15.18 x 15.18 um MIM (470 fF) | the smallest side from 13.88 um (394 fF = gm1 / (2 pi GBW), GBW = ln(360 mV / 3 mV) / (2 pi beta 25 ns) = 84.5 MHz, beta = 0.361) in steps of 0.1 um whose least reset margin over the 9 corners, in the loop model with the wiring estimates and Rz below, reaches 45 + 8 degrees (53.3 at ss_m40c_1v80_low) |
-| Rz | res_high_po W 0.35 um, L 5.85 um (6.78 kOhm at tt) | (1 + C_out / Cc) / gm6 = 5.92 kOhm at ss_125c_1v71_low, the corner that needs the longest resistor, so that the zero lies on or below the output pole at every corner; C_out = 612 fF there |
+| Ce | 7 units and a 3.38 x 3.38 um trim (24.92 fF) | Ce = Cf (ratio / gamma - 1) - C0- = 146.77 fF with ratio 2.6667, gamma 0.9114 and C0- 70.98 fF |
+| Cc | 15.61 x 15.61 um MIM (497 fF) | the smallest side from 13.51 um (373 fF = gm1 / (2 pi GBW), GBW = ln(360 mV / 3 mV) / (2 pi beta 25 ns) = 89.2 MHz, beta = 0.342) in steps of 0.1 um whose least reset margin over the 9 corners, in the loop model with the wiring estimates and Rz below, reaches 45 + 8 degrees (53.3 at ss_m40c_1v80_low) |
+| Rz | res_high_po W 0.35 um, L 5.64 um (6.57 kOhm at tt) | (1 + C_out / Cc) / gm6 = 5.74 kOhm at ss_125c_1v71_low, the corner that needs the longest resistor, so that the zero lies on or below the output pole at every corner; C_out = 612 fF there |
 | clock chain | six inverters of 0.84/1.68 um, L 0.15 um | reset to phi2_n and phi2 for SW2, two delay stages, then phi1_n and phi1 for SW1, so that SW2 is off before SW1 starts to open and both are off well before the inputs move; twice the minimum width, because each phase carries about 8 fF of wiring in the layout |
 
 ## Predicted figures at tt
@@ -22,35 +23,35 @@ The loop figures are the model's on the schematic, without wiring, as the schema
 
 | Figure | Value |
 |---|---|
-| gamma | 0.9623 |
-| closed-loop gain | 2.666 |
-| C0+ | 27.29 fF |
-| C0- | 22.65 fF |
+| gamma | 0.9114 |
+| closed-loop gain | 2.665 |
+| C0+ | 72.32 fF |
+| C0- | 70.98 fF |
 | C0 of the pair alone | 17.88 fF |
 | alpha = gm/(gm + gmb) | 0.8365 |
-| feedback factor in evaluation | 0.3608 |
-| gain-bandwidth with the load alone | 82.66 MHz |
+| feedback factor in evaluation | 0.3418 |
+| gain-bandwidth with the load alone | 77.83 MHz |
 | open-loop gain | 73.82 dB |
 | supply current | 70 uA |
-| slew rate of the first stage | 42.55 V/us |
-| phase margin in reset | 70.17 deg |
-| phase margin in evaluation | 90.11 deg |
+| slew rate of the first stage | 40.26 V/us |
+| phase margin in reset | 73.25 deg |
+| phase margin in evaluation | 90.44 deg |
 | tail VDSAT at ss_cold | 50.86 mV |
 | common source at ss_cold, gates 3 levels low | 71.5 mV |
 | pair and loads offset, 3 sigma | 6.007 mV |
 
 ## Loop by corner
 
-The small-signal model of the amplifier with the transistors at the table of each corner's process and temperature, the pair's source at that corner's vdd/2, the capacitors and Rz at the corner's own passives, and SW2's on resistance in the reset loop. The pole-zero pair of SW2 and Cf is (1 + s R2 Cf) / (1 + s R2 (Cf + Ce + C0-)). All columns but one carry the description's wiring estimates (fg_plus 5 fF, fg_minus 3 fF, d1 19.4 fF, o1 27.7 fF, sum 83.1 fF, cz 2.8 fF, cz_sum 21.2 fF), which stand for the extracted cell; the schematic's reset margin leaves them out.
+The small-signal model of the amplifier with the transistors at the table of each corner's process and temperature, the pair's source at that corner's vdd/2, the capacitors and Rz at the corner's own passives, and SW2's on resistance in the reset loop. The pole-zero pair of SW2 and Cf is (1 + s R2 Cf) / (1 + s R2 (Cf + Ce + C0-)). All columns but one carry the description's wiring of the internal nodes (d1 19.4 fF, o1 27.7 fF, sum 83.1 fF, cz 2.8 fF, cz_sum 21.2 fF) and the gates' wiring from designs/sd4_digit.annotation.yaml (fg_plus 50.03 fF, fg_minus 51.21 fF and 8.64 fF to sum), which stand for the extracted cell; the schematic's reset margin leaves them out.
 
 | Corner | Reset UGF | Reset margin | Reset margin, schematic | R2 Cf, R2 (Cf + Ce + C0-) | Evaluation UGF | Evaluation margin | GBW | Open-loop gain | Pair source |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 64.9 MHz | 65.1 deg | 70.2 deg | 0.20 ns, 0.57 ns | 23.9 MHz | 87.5 deg | 74.5 MHz | 73.8 dB | 240 mV |
-| ss_cold | 73.4 MHz | 64.1 deg | 69.7 deg | 0.48 ns, 1.33 ns | 26.1 MHz | 94.8 deg | 104.3 MHz | 74.2 dB | 183 mV |
-| ss_hot | 47.7 MHz | 68.0 deg | 72.8 deg | 0.37 ns, 1.02 ns | 17.7 MHz | 89.4 deg | 56.2 MHz | 73.3 dB | 277 mV |
-| ff_cold | 81.7 MHz | 62.8 deg | 68.0 deg | 0.11 ns, 0.30 ns | 30.3 MHz | 85.1 deg | 91.1 MHz | 73.7 dB | 214 mV |
-| ff_hot | 52.9 MHz | 60.8 deg | 65.6 deg | 0.13 ns, 0.35 ns | 21.0 MHz | 81.4 deg | 56.9 MHz | 72.8 dB | 308 mV |
-| ss_m40c_1v80_low | 70.9 MHz | 53.3 deg | 57.9 deg | 0.34 ns, 0.96 ns | 29.5 MHz | 82.3 deg | 82.9 MHz | 74.2 dB | 183 mV |
-| ss_125c_1v71_low | 49.2 MHz | 54.0 deg | 58.2 deg | 0.26 ns, 0.73 ns | 20.6 MHz | 79.0 deg | 53.5 MHz | 73.3 dB | 240 mV |
-| ff_125c_1v71_high | 54.3 MHz | 74.2 deg | 79.6 deg | 0.18 ns, 0.49 ns | 18.0 MHz | 92.2 deg | 63.3 MHz | 72.8 dB | 271 mV |
-| ff_m40c_1v80_high | 96.3 MHz | 66.9 deg | 72.5 deg | 0.15 ns, 0.42 ns | 27.2 MHz | 98.2 deg | 122.9 MHz | 73.7 dB | 214 mV |
+| tt | 60.9 MHz | 65.7 deg | 73.2 deg | 0.21 ns, 0.61 ns | 21.4 MHz | 88.0 deg | 70.6 MHz | 73.8 dB | 240 mV |
+| ss_cold | 68.5 MHz | 65.7 deg | 73.0 deg | 0.49 ns, 1.38 ns | 23.5 MHz | 94.8 deg | 98.9 MHz | 74.2 dB | 183 mV |
+| ss_hot | 44.8 MHz | 68.7 deg | 75.9 deg | 0.37 ns, 1.06 ns | 16.0 MHz | 89.6 deg | 53.0 MHz | 73.3 dB | 277 mV |
+| ff_cold | 76.7 MHz | 63.3 deg | 70.9 deg | 0.11 ns, 0.34 ns | 26.7 MHz | 85.9 deg | 86.8 MHz | 73.7 dB | 214 mV |
+| ff_hot | 50.0 MHz | 60.8 deg | 67.9 deg | 0.13 ns, 0.39 ns | 18.6 MHz | 82.4 deg | 54.3 MHz | 72.8 dB | 308 mV |
+| ss_m40c_1v80_low | 66.4 MHz | 53.3 deg | 61.1 deg | 0.35 ns, 1.06 ns | 26.1 MHz | 83.3 deg | 79.2 MHz | 74.2 dB | 183 mV |
+| ss_125c_1v71_low | 46.5 MHz | 53.8 deg | 60.9 deg | 0.27 ns, 0.81 ns | 18.3 MHz | 80.2 deg | 51.2 MHz | 73.3 dB | 240 mV |
+| ff_125c_1v71_high | 50.7 MHz | 75.3 deg | 82.6 deg | 0.18 ns, 0.51 ns | 16.3 MHz | 92.3 deg | 59.4 MHz | 72.8 dB | 271 mV |
+| ff_m40c_1v80_high | 89.8 MHz | 69.5 deg | 76.2 deg | 0.15 ns, 0.44 ns | 24.4 MHz | 98.1 deg | 117.3 MHz | 73.7 dB | 214 mV |

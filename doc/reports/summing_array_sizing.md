@@ -11,8 +11,8 @@
 | CCARRY_OUT_A_N | 4 units, fg_plus to carry_out_a_n | 69.6 fF at tt |
 | CCARRY_OUT_B_N | 4 units, fg_plus to carry_out_b_n | 69.6 fF at tt |
 | CF | 6 units, fg_minus to sum | 104.4 fF at tt |
-| CE | 8 units, fg_minus to vref | 139.2 fF at tt |
-| CTRIM | 3.25 x 3.25 um, fg_minus to vref | 23.12 fF at tt, the rest of Ce after 8 whole units |
+| CE | 7 units, fg_minus to vref | 121.8 fF at tt |
+| CTRIM | 3.38 x 3.38 um, fg_minus to vref | 24.92 fF at tt, the rest of Ce after 7 whole units |
 
 ## Capacitor area of the digit
 
@@ -20,9 +20,9 @@ Each cell of a grid takes 25.78 um2, the generator's unit with its spacing. Ever
 
 | Capacitors | Count | Area |
 |---|---|---|
-| summing_array units | 54 units in 7 x 8, 36 dummy or spare cells | 2,321 um2 |
-| summing_array trim | 3.25 x 3.25 um | 31 um2 |
+| summing_array units | 53 units in 7 x 8, 37 dummy or spare cells | 2,321 um2 |
+| summing_array trim | 3.38 x 3.38 um | 32 um2 |
 | carry_detector array of fg_a | 21 units in 3 x 7, 24 dummy or spare cells | 1,160 um2 |
 | carry_detector array of fg_b | 21 units in 3 x 7, 24 dummy or spare cells | 1,160 um2 |
-| summing_amp CC | 15.18 x 15.18 um | 306 um2 |
-| digit | | 4,978 um2 |
+| summing_amp CC | 15.61 x 15.61 um | 321 um2 |
+| digit | | 4,995 um2 |
