@@ -50,7 +50,7 @@ build/gds/%.gds: build/sized/%.json layout/devices.tcl layout/placement.py karsu
 # the digit, placed from its three cells and wired in its own top cell
 build/gds/sd4_digit.gds: build/sized/sd4_digit.json $(DRAWN:%=build/gds/%.gds) layout/sd4_digit.py layout/placement.py \
 		karsum/layout_check.py
-	$(PYTHON) layout/sd4_digit.py $< build/gds $@
+	$(PYTHON) layout/sd4_digit.py $< build/gds $@ --report build/reports/sd4_digit_floorplan.md
 
 # abstract of the digit, with the ports in the order of its netlist
 build/lef/%.lef: build/gds/%.gds build/netlist/%.spice layout/lef.tcl
@@ -64,9 +64,9 @@ doc/images/sd4_digit_floorplan.png: build/gds/sd4_digit.gds layout/floorplan_ima
 	$(PYTHON) layout/floorplan_image.py $< $@ --width 1200
 
 # committed views, compared with fresh ones by signoff's rebuilt check
-views: sized build/lef/sd4_digit.lef
+views: sized build/gds/sd4_digit.gds build/lef/sd4_digit.lef
 	cp $(CELLS:%=build/xschem/%.sym) views/
-	cp $(CELLS:%=build/reports/%_sizing.md) doc/reports/
+	cp $(CELLS:%=build/reports/%_sizing.md) build/reports/sd4_digit_floorplan.md doc/reports/
 	@mkdir -p lef
 	cp build/lef/sd4_digit.lef lef/
 

@@ -70,6 +70,107 @@ Timing
 
 The digit runs from one reset clock with a period of 100 ns, and each cell makes the clock phases it needs from it. Reset is high for the first 40 ns of a period. The inputs and the carry-in lines move 1 ns after reset falls, X and Y return to vref 5 ns after reset rises, and the carry-in lines return to (0, 1) as reset rises, which is when the lower digit's forcing gates act. Read sum 1 ns before reset rises.
 
+Layout
+------
+
+.. figure:: images/sd4_digit_floorplan.png
+   :width: 100%
+
+   The digit as drawn, from build/gds/sd4_digit.gds at commit 46c20f7 (``make doc/images/sd4_digit_floorplan.png``, which runs layout/floorplan_image.py). Each cell is outlined and named, and only the digit's own labels are shown.
+
+layout/sd4_digit.py places the three signed-off cells as they are built and wires them in the digit's own top cell. The amplifier sits at the lower left, the summing array to its right, and the carry detector over both. Each port is labelled on metal in the top cell, and the labels inside the cells are removed from the copies, so that a cell's own port names no net of the digit. The script also writes the floorplan report (doc/reports/sd4_digit_floorplan.md), which signoff compares with a fresh one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 22 32
+
+   * - Cell
+     - Origin (um)
+     - Size (um)
+     - Notes
+   * - summing_amp
+     - (0, 2.40)
+     - 121.42 x 33.93
+     - reset is lifted to the top channel's outer row, so that the digit reaches it from above
+   * - summing_array
+     - (123.42, 2.40)
+     - 64.00 x 45.39
+     - the trim hangs beside fg_minus's exit, which runs on down to the lower edge
+   * - carry_detector
+     - (0, 49.78)
+     - 153.78 x 20.80
+     - raised 1.2 um past the fg_plus shield, the kit's spacing of a capacitor's plates to other met3
+
+fg_plus leaves the array over its top edge and fg_minus under its lower edge, because the array's top-plate spines run to opposite sides. Both routes are met4, 0.4 um wide, over a vss shield of met3 1.6 um wide, and each reaches its gate track in the amplifier's gate channel through the amplifier's own edge: fg_plus from above, over the p row, and fg_minus from below, inside the keep-out that the amplifier leaves free of met3 trunks around its floating-gate wiring. The two routes are about 110 um each, so they load the two gates alike. Every other line crosses them on met1 or met2, under the shield. The fg_plus shield is tied by via2 to the array's vss plate along its top edge, the fg_minus shield to the amplifier's vss trunk and to the array's vss plate under the exit, and the detector's vss drops onto the fg_plus shield. The shield check (``python3 -m karsum.layout_check shield build/gds/sd4_digit.gds --floating fg_plus fg_minus``, run by ``make checks``) finds every piece of both routes over vss.
+
+The channel between the amplifier and the detector carries one met2 track each for vdd, reset, vref, carry_out_a_n and carry_out_b_n. The amplifier's lead-outs rise on met3 and turn onto met1 above its edge, the detector's drop on met3 from its lower edge, and the array's riser columns are extended up into the channel. x and y leave the detector at its right end and reach their risers over the array's top edge. sum runs on met2 from the amplifier's sum trunk to the array's sum riser, so it reaches Cf inside the array.
+
+Area
+~~~~
+
+The bounding box is 187.42 x 70.58 um, 13,228 um2, against the specification's 15,000 um2 (row area, at commit 46c20f7). The three cells fill 77.3% of it. The detector is long and thin, so the strip to the right of it, over the array, holds only x, y and the high run of fg_plus.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Line of the area budget
+     - Allocated (um2)
+     - Drawn (um2)
+     - Note
+   * - capacitor arrays
+     - 5,000
+     - 4,634
+     - the summing array's 91 plates with their dummy ring and the detector's two arrays of 45, 25.6 um2 a unit
+   * - transistors and routing
+     - 6,000
+     - 8,594
+     - the rest of the box, with the amplifier's Cc
+   * - margin
+     - 4,000
+     - 1,772
+     - 
+   * - total
+     - 15,000
+     - 13,228
+     - 
+
+The arrays' areas are the bounding boxes of their plates, measured on build/gds/sd4_digit.gds at commit 46c20f7. Transistors and routing take 2,594 um2 more than their line. The amplifier's bias row is 121 um long, and the channel and the strip beside the detector are about 2,900 um2 between them, so the margin is 1,772 um2 instead of 4,000 um2.
+
+Annotation
+~~~~~~~~~~
+
+The sizing first took the description's estimates of the floating gates' wiring (5 fF on fg_plus, 3 fF on fg_minus). ``make annotation`` extracts the digit (``signoff extract signoff/sd4_digit.toml sd4_digit``) and runs ``python3 -m karsum annotate``, which sums the extraction's wiring capacitance on each gate and writes designs/sd4_digit.annotation.yaml. The description names that file (amplifier.annotation), and the sizing reads it in place of the estimates:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 50
+
+   * - Part
+     - fF
+     - Where the sizing puts it
+   * - fg_plus to every net but the inputs (vss, substrate, fg_minus, vref and the amplifier's inner nets)
+     - 50.03
+     - C0+
+   * - fg_plus to the six inputs
+     - 47.92
+     - sum(Cin), because it moves with them
+   * - fg_minus to every net but sum (vss, substrate, vref, fg_plus and the amplifier's inner nets)
+     - 51.21
+     - C0-
+   * - fg_minus to sum
+     - 8.64
+     - Cf
+
+Solved with these, Ce is 7 units and a 3.38 x 3.38 um trim (24.92 fF) in place of 8 units and a 3.25 um trim, and gamma falls from 0.962 to 0.911. Ce at 7 units gives fg_minus 13 units in the array, so the array's generator leaves one middle cell free, at the centre of the fg_minus columns, and shorts its plates to fg_minus, since no vss reaches it there. The annotation was repeated on each redraw until the trim stopped moving: its side went 3.25, 3.45, 3.49, 3.48, 3.49 um with the free cell at the top of a column, and 3.37, 3.38, 3.38 um with it at the centre. The figures in the table are those of the committed file.
+
+CI recomputes the annotation from a fresh extraction and compares it with the committed file (``python3 -m karsum annotate --check designs/sd4_digit.annotation.yaml build/extracted/sd4_digit.spice``, in tests/test_annotate.py). It fails when any of the four figures moves by more than one grid step of the trim, 0.146 fF at 3.38 um, so a layout change without a new annotation fails CI. Run ``make annotation`` and ``make views`` after any change to the digit's layout, and commit both.
+
+Abstract
+~~~~~~~~
+
+``make`` writes build/lef/sd4_digit.lef with Magic (layout/lef.tcl) from the built GDS: a CLASS BLOCK macro whose pins are the twelve ports in the netlist's order, each on the whole metal of its net, with every other metal under OBS. ``make views`` copies it to lef/sd4_digit.lef, and signoff checks it and compares it with a fresh one.
+
 Benches
 -------
 
@@ -99,108 +200,189 @@ One codes run took 46 s at tt and 46 s at ss_cold, on one core each (``signoff s
 Figures
 -------
 
-The digit has no layout yet, so signoff judges each binding row on its schematic, as the item ROW/schematic, and the extracted item fails and stands in signoff/pending. Every row holds on the schematic at the nine corners (the specification's five and the four crossings of its ranges, given in doc/summing_amp.rst) and over 30 mismatch samples at tt. The worst figures of ``signoff run signoff/sd4_digit.toml`` at commit 83a88cb:
+signoff judges every binding row on the digit's own extraction (capacitance only, as in CI), at the nine corners (the specification's five and the four crossings of its ranges, given in doc/summing_amp.rst) and over 30 mismatch samples at tt. Every row holds. The worst figures of ``signoff run signoff/sd4_digit.toml`` at commit 46c20f7 are in the table, beside those of the schematic at commit 83a88cb, before the digit was drawn.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 18 22 38
+   :widths: 18 12 18 32 20
 
    * - Row
      - Limit
-     - Worst on the schematic
+     - Worst, extracted
      - Corner and code
+     - Worst, schematic
    * - level_error
      - 24 mV
-     - 5.39 mV
-     - ss_hot, (1, -3, +1), sum low; 2.18 mV at tt
+     - 18.28 mV
+     - ss_hot, (-1, 3, -1), sum high; 11.51 mV at tt
+     - 5.39 mV (ss_hot)
    * - settling
      - 50 ns
-     - 37.46 ns
-     - ss_hot, (-1, 3, -1); 30.17 ns at tt
+     - 40.93 ns
+     - ss_hot, (3, -1, -1); 33.27 ns at tt
+     - 37.46 ns (ss_hot)
    * - supply_current
      - 200 uA
-     - 129.8 uA
-     - ff_hot; 96.8 uA at tt
+     - 136.3 uA
+     - ff_hot; 101.8 uA at tt
+     - 129.8 uA (ff_hot)
    * - offset
      - +/-15 mV
-     - -1.25 mV
-     - ff_cold; -0.54 mV at tt
+     - +2.59 mV
+     - ss_125c_1v71_low; +0.18 mV at tt
+     - -1.25 mV (ff_cold)
    * - offset_3sigma
      - +/-15 mV
+     - +7.10 mV
+     - tt, mean + 3 sigma (mean - 3 sigma is -6.75 mV)
      - -6.66 mV
-     - tt, mean - 3 sigma (mean + 3 sigma is +5.28 mV)
    * - trip_high
      - +/-36 mV
-     - -4.45 mV
-     - ff_hot; -1.17 mV at tt
+     - -8.20 mV
+     - ff_hot; -4.92 mV at tt
+     - -4.45 mV (ff_hot)
    * - trip_high_3sigma
      - +/-36 mV
+     - -7.75 mV
+     - tt (-1.44 mV on the other side)
      - -3.91 mV
-     - tt (+1.42 mV on the other side)
    * - trip_low
      - +/-36 mV
-     - -2.89 mV
-     - ff_125c_1v71_high; +0.23 mV at tt
+     - -5.39 mV
+     - ff_hot; -2.58 mV at tt
+     - -2.89 mV (ff_125c_1v71_high)
    * - trip_low_3sigma
      - +/-36 mV
-     - +1.63 mV
+     - -4.06 mV
      - tt (-0.85 mV on the other side)
+     - +1.63 mV
+   * - area
+     - 15,000 um2
+     - 13,228 um2
+     - bounding box of the digit
+     - 
+
+The level error grew from 5.4 mV to 18.3 mV with the drawn wiring. Most of it is gain error at abs(S) = 3, which is largest at the corners with high passives (18.5 mV at ss_hot and 18.0 mV at ff_125c_1v71_high) and smallest at those with low passives (6.8 mV at ss_m40c_1v80_low). The annotation puts about 50 fF of wiring on each gate, which does not move with the kit's capacitor corners while every unit does, so the passive corners now move the gain about three times as much as on the schematic. At tt the gain error is still 12.0 mV although the extracted gamma and capacitor ratio match the sizing within 0.01% and 0.004 (tests/test_layout_gain.py), so a part of it that the capacitor model does not hold remains to be found.
 
 The slowest codes are those at Z = +2 or -1, the detectors' smallest overdrive, when the carry in pulls S to -3. Sum first heads the wrong way and turns when the carry lands. The detector alone decides within 1.94 ns (high) and 2.98 ns (low) at its worst corners, rows cd_decision_high and cd_decision_low of the same run. The trip figures step in 0.47 mV, the width of the last bisection bracket.
+
+At the crossings
+~~~~~~~~~~~~~~~~
+
+The four crossings of the specification's ranges are corners of the configuration, so every row of the extracted digit runs there (same run, commit 46c20f7). None of them holds a row's worst figure except the offset, +2.59 mV at the slow, hot crossing at 1.71 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Row
+     - ss_m40c_1v80_low
+     - ss_125c_1v71_low
+     - ff_125c_1v71_high
+     - ff_m40c_1v80_high
+   * - level_error (mV)
+     - 13.37
+     - 13.96
+     - 17.53
+     - 16.11
+   * - settling (ns)
+     - 29.01
+     - 33.17
+     - 40.35
+     - 35.58
+   * - supply_current (uA)
+     - 89.8
+     - 109.0
+     - 121.3
+     - 94.0
+   * - offset (mV)
+     - -0.01
+     - +2.59
+     - +1.04
+     - +0.28
+   * - trip_high (mV)
+     - -5.39
+     - -7.79
+     - -7.35
+     - -3.52
+   * - trip_low (mV)
+     - -2.11
+     - -4.23
+     - -5.12
+     - -2.11
 
 Budget
 ------
 
-The architecture splits each row's limit into lines. The codes bench prints three of them for the level error: the zero code's sum (zero_code_mv), the worst error at abs(S) = 3 less the zero code's (gain_error_mv), and the largest movement of sum over the last 10 ns before a sample (drift_mv). The drift is not the residue itself. For a tail that settles with one time constant of about 7 ns, as the worst codes do at tt, the part still to come after the sample is about a third of it. The figures below come from ``signoff sim signoff/sd4_digit.toml codes --schematic --corner`` with all nine corners at commit 6e9aeed. A line that no bench isolates is marked as such.
+The architecture splits each row's limit into lines. The codes bench prints three of them for the level error: the zero code's sum (zero_code_mv), the worst error at abs(S) = 3 less the zero code's (gain_error_mv), and the largest movement of sum over the last 10 ns before a sample (drift_mv). The drift is not the residue itself. For a tail that settles with one time constant of about 7 ns, as the worst codes do at tt, the part still to come after the sample is about a third of it. The schematic's figures come from ``signoff sim signoff/sd4_digit.toml codes --schematic --corner`` with all nine corners at commit 6e9aeed, and the extracted digit's from ``signoff run signoff/sd4_digit.toml`` at commit 46c20f7. A line that no bench isolates is marked as such.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 30 44
+   :widths: 20 20 30 30
 
    * - Row and line
      - Allocation
      - Measured on the schematic
+     - Measured on the extraction
    * - level error
      - 24 mV
      - 5.39 mV (ss_hot)
+     - 18.28 mV (ss_hot)
    * - gain error at abs(S) = 3
      - 6 mV, and 5 mV for the passive corners against fixed C0
      - +5.51 mV (ss_hot, S = -3), -1.16 mV at tt. The sizing predicts -1.4 mV at tt on the schematic (karsum/sd4_digit.py, as tests/test_sd4_digit_compare.py calls it, at commit 6e9aeed). The corners' spread of -3.8 to +5.5 mV holds both lines and the drift below.
+     - +6.8 to +18.5 mV (ss_hot), +12.0 mV at tt, over both lines together, which the row's margin and the unused offset line absorb
    * - offset and charge injection
      - 7 mV
      - zero code -0.67 to -1.33 mV, reset bench -1.25 to +0.17 mV
+     - zero code -0.88 to +0.12 mV, reset bench -0.38 to +2.59 mV
    * - settling residue
      - 3 mV
      - drift at most -3.02 mV (ff_125c_1v71_high, -3.00 mV at ss_hot, -0.65 mV at tt)
+     - drift at most -4.62 mV (ss_hot, -4.45 mV at ff_125c_1v71_high, -1.08 mV at tt)
    * - carry line levels
      - 1 mV
+     - not isolated
      - not isolated
    * - settling
      - 50 ns
      - 37.46 ns (ss_hot)
+     - 40.93 ns (ss_hot)
    * - carry decision
      - 5 ns
      - 1.94 ns high and 2.98 ns low, on the carry detector alone (rows cd_decision_high and cd_decision_low)
+     - the same, 1.94 ns (ss_cold) and 2.98 ns (ss_125c_1v71_low)
    * - slewing, clip recovery and linear settling
      - 15 ns and 25 ns
+     - not isolated
      - not isolated
    * - supply current
      - 200 uA
      - 129.8 uA (ff_hot)
+     - 136.3 uA (ff_hot)
    * - op-amp
      - 80 uA
      - 72.0 uA (row sa_supply, ff_hot, the amplifier alone)
+     - 72.1 uA (row sa_supply, ff_hot)
    * - offset, 3 sigma
      - 15 mV
      - -6.66 mV (tt, 30 samples)
+     - +7.10 mV (tt, 30 samples)
    * - carry trip error, 3 sigma
      - 36 mV at Z
      - -3.91 mV high, +1.63 mV low (tt, 30 samples)
+     - -7.75 mV high, -4.06 mV low (tt, 30 samples)
+   * - area
+     - 15,000 um2
+     - 
+     - 13,228 um2, with its lines in section Area
+
+The extraction overruns two lines of the level error: the gain error, 18.5 mV against 11 mV for its two lines at ss_hot, and the drift, 4.6 mV against 3 mV. The row itself holds with 5.7 mV to spare.
 
 Energy
 ------
 
-One addition takes vdd x supply current x period. With the supply currents and settling times of ``signoff run signoff/sd4_digit.toml`` at commit 83a88cb, at tt that is 1.8 V x 96.8 uA x 100 ns = 17.4 pJ, and at the worst corner, ff_hot, 23.4 pJ. The op-amp paper reports 1.7 ns at 1.7 mW for its digit in a 0.8 um process (section III), a power-delay product of 2.9 pJ. This digit draws 174 uW at tt and settles in 30 ns, 5.2 pJ on the same measure, because its bias currents flow for the whole period and its 100 ns clock leaves the settling room that the corners need.
+One addition takes vdd x supply current x period. With the supply currents and settling times of the extracted digit (``signoff run signoff/sd4_digit.toml`` at commit 46c20f7), at tt that is 1.8 V x 101.8 uA x 100 ns = 18.3 pJ, and at the worst corner, ff_hot, 24.5 pJ. On the schematic (commit 83a88cb) it was 17.4 pJ at tt. The op-amp paper reports 1.7 ns at 1.7 mW for its digit in a 0.8 um process (section III), a power-delay product of 2.9 pJ. This digit draws 183 uW at tt and settles in 33.3 ns, 6.1 pJ on the same measure, because its bias currents flow for the whole period and its 100 ns clock leaves the settling room that the corners need.
 
 Comparison with the sizing
 --------------------------

@@ -105,42 +105,39 @@ def middle_net(groups_by_net):
 def free_pattern(cells, groups, rows, columns, ratio=1.0):
     """Fill a block of mirrored cells that holds one or two cells more than its units, leaving those free.
 
-    The block is filled in mirrored pairs as if one group held the spare cells too: the smallest odd
-    group for one free cell, the smallest group for a mirrored pair. Its cells nearest the centre are
-    freed. Units of groups of two or more are then swapped while the worst centroid offset, in pitches
-    along either axis, falls, and no swap adds a group to a row, so that no row needs more bottom-plate
-    lines than the mirrored fill gave it.
+    The block is filled in mirrored pairs as if some groups held the spare cells too: the smallest odd
+    group takes one free cell, the two smallest odd groups one each of two, and the smallest group both
+    when no group is odd; two free cells beside a single odd group are refused. Each padded
+    group's cells nearest the centre are freed. Units of groups of two or more are then swapped while
+    the worst centroid offset, in pitches along either axis, falls, and no swap adds a group to a row,
+    so that no row needs more bottom-plate lines than the mirrored fill gave it.
     """
     counts = dict(groups)
     free = len(cells) - sum(counts.values())
+    if free not in (1, 2) or not counts:
+        raise PatternError("a block with free cells needs one or two cells more than its units")
     odd = sorted((name for name in counts if counts[name] % 2), key=lambda n: (counts[n], n))
-    if free == 1 and odd:
-        padded_name = odd[0]
-    elif free == 2 and counts:
-        padded_name = min(counts, key=lambda n: (counts[n], n))
+    padding = {}
+    if free == 1:
+        if not odd:
+            raise PatternError("one free cell needs an odd count of units")
+        padding[odd[0]] = 1
+    elif len(odd) >= 2:
+        padding = {odd[0]: 1, odd[1]: 1}
+    elif not odd:
+        padding[min(counts, key=lambda n: (counts[n], n))] = 2
     else:
-        raise PatternError("a block with free cells needs one cell more than an odd count, or two more")
-    padded = dict(counts)
-    padded[padded_name] += free
+        raise PatternError("two free cells need an even count of units")
+    padded = {name: count + padding.get(name, 0) for name, count in counts.items()}
     pattern = fill_pattern(cells, list(padded.items()), rows, columns, ratio)
 
-    # Free the padded group's cells nearest the centre, as a mirrored pair when two are free
-    def mirror(cell):
-        return rows - 1 - cell[0], columns - 1 - cell[1]
-
+    # Free each padded group's cells nearest the centre
     middle = ((rows - 1) / 2, (columns - 1) / 2)
-    own = sorted((cell for cell in cells if pattern[cell] == padded_name),
-                 key=lambda cell: (abs(cell[0] - middle[0]) + abs(cell[1] - middle[1]), cell))
-    if free == 1:
-        freed = own[:1]
-    else:
-        first = next((cell for cell in own if cell != mirror(cell) and pattern.get(mirror(cell)) == padded_name),
-                     None)
-        if first is None:
-            raise PatternError("no mirrored pair of cells to leave free")
-        freed = [first, mirror(first)]
-    for cell in freed:
-        del pattern[cell]
+    for name, extra in sorted(padding.items()):
+        own = sorted((cell for cell in cells if pattern.get(cell) == name),
+                     key=lambda cell: (abs(cell[0] - middle[0]) + abs(cell[1] - middle[1]), cell))
+        for cell in own[:extra]:
+            del pattern[cell]
 
     # Sum each group's offsets from the centre, in half pitches
     sums = {name: [0, 0] for name in counts}
@@ -192,7 +189,7 @@ def split_pattern(first, second, ratio=1.0):
     the middle columns and the pattern of (row, column) to group. The grid with the fewest cells, dummy
     ring included, wins, then the one with fewer free middle cells, then the one nearest square in um.
     Spare cells of the outer net must lie in the first or last column, where the dummy ring beside them
-    ties them to vss. A middle block may leave one cell free for an odd count, or a mirrored pair.
+    ties them to vss. A middle block may leave one cell free beside an odd count, or two.
     """
     inner, outer = sorted((first, second), key=lambda groups: sum(count for _, count in groups))
     inner_units = sum(count for _, count in inner)

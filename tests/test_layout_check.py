@@ -676,6 +676,14 @@ def array_sketch(rows, ring=True, change=None):
     return sketch
 
 
+def strap_plates(sketch, column, row):
+    # Join a unit's bottom plate to its top plate through via3 and met4 beside the capm
+    x, y = column * UNIT_PITCH_X, row * UNIT_PITCH_Y
+    half = UNIT_SIDE / 2
+    sketch.box(VIA3, x - half - 0.4, y - 0.1, x - half - 0.2, y + 0.1)
+    sketch.box(MET4, x - half - 0.45, y - 0.2, x - half + 0.3, y + 0.2)
+
+
 def array_check(kind, sketch, path, *options):
     return check(kind, sketch.write(path), *options)
 
@@ -762,6 +770,43 @@ def test_common_centroid_single_without_mirror_fails(tmp_path, case):
     status, lines = array_check("common-centroid", array_sketch(rows), tmp_path / "mirror.gds")
     assert_fail(status, lines, "array at (15.000, 8.000) um: single fg/d at (15.000, 12.000) um has no partner, "
                                f"its mirror at (15.000, 4.000) um {held}")
+
+
+# Group a of 7 units whose odd unit is mirrored by a unit with both plates on fg, as the summing array's
+# free middle cell mirrors Ce's
+BESIDE_SHORTED = ["a b b a",
+                  "a fg:fg a a",
+                  "a b b a"]
+
+
+def test_common_centroid_leaves_a_shorted_unit_out(tmp_path):
+    sketch = array_sketch(BESIDE_SHORTED)
+    strap_plates(sketch, 2, 2)
+    status, lines = array_check("common-centroid", sketch, tmp_path / "shorted.gds")
+    assert_pass(status, lines)
+    assert "common-centroid: array at (12.500, 8.000) um: 6 x 5 grid at 5.000 x 4.000 um pitch, 18 dummies, " \
+           "1 shorted to their top-plate net, groups 7 fg/a, 4 fg/b" in lines
+
+
+def test_common_centroid_plates_apart_on_one_label_are_a_single(tmp_path):
+    # Without the strap the unit's plates are two nets that share a label, so it is judged as single fg/fg
+    status, lines = array_check("common-centroid", array_sketch(BESIDE_SHORTED), tmp_path / "apart.gds")
+    findings = assert_fail(status, lines, "array at (12.500, 8.000) um: single fg/fg at (10.000, 8.000) um has no "
+                                          "partner, its mirror at (15.000, 8.000) um holds a unit of group fg/a "
+                                          "(7 units)")
+    assert len(findings) == 1
+    assert any(line.endswith("18 dummies, groups 7 fg/a, 4 fg/b, 1 fg/fg") for line in lines)
+
+
+def test_common_centroid_single_mirrored_by_a_shorted_unit_fails(tmp_path):
+    rows = [CENTRED[0], CENTRED[1], CENTRED[2].replace(" e ", " fg:fg ")]
+    sketch = array_sketch(rows)
+    strap_plates(sketch, 3, 1)
+    status, lines = array_check("common-centroid", sketch, tmp_path / "mirror.gds")
+    findings = assert_fail(status, lines, "array at (15.000, 8.000) um: single fg/d at (15.000, 12.000) um has no "
+                                          "partner, its mirror at (15.000, 4.000) um holds a unit shorted to its "
+                                          "top-plate net")
+    assert len(findings) == 1
 
 
 def test_common_centroid_unlabelled_nets_grouped_by_identity(tmp_path):
@@ -864,6 +909,31 @@ def test_dummies_spare_cells_inside_pass(tmp_path):
         status, lines = array_check(kind, array_sketch(rows), tmp_path / "spare.gds")
         assert_pass(status, lines)
         assert any("17 dummies, groups 4 fg/a, 2 fg/b" in line for line in lines)
+
+
+def test_dummies_unchanged_by_a_shorted_middle_unit(tmp_path):
+    # Short the centre single s to fg and compare with the plain sketch
+    _, plain = array_check("dummies", array_sketch(CENTRED), tmp_path / "plain.gds")
+    rows = [CENTRED[0], CENTRED[1].replace(" s ", " fg:fg "), CENTRED[2]]
+    sketch = array_sketch(rows)
+    strap_plates(sketch, 3, 2)
+    status, lines = array_check("dummies", sketch, tmp_path / "shorted.gds")
+    assert_pass(status, lines)
+    note = "dummies: array at (15.000, 8.000) um: 7 x 5 grid at 5.000 x 4.000 um pitch, 20 dummies"
+    assert f"{note}, groups 6 fg/a, 6 fg/b, 1 fg/d, 1 fg/e, 1 fg/s" in plain
+    assert f"{note}, 1 shorted to their top-plate net, groups 6 fg/a, 6 fg/b, 1 fg/d, 1 fg/e" in lines
+    others = [line for line in lines if not line.startswith(note)]
+    assert others == [line for line in plain if not line.startswith(note)], "the dummies check reads otherwise"
+
+
+def test_dummies_shorted_unit_on_the_edge_fails(tmp_path):
+    # A unit shorted to fg is no dummy, even on the ring
+    sketch = array_sketch(CENTRED, change={(0, 2): "fg:fg"})
+    strap_plates(sketch, 0, 2)
+    status, lines = array_check("dummies", sketch, tmp_path / "edge.gds")
+    findings = assert_fail(status, lines, "edge unit at (0.000, 8.000) has plates on fg and fg, not vss")
+    assert len(findings) == 1
+    assert any("19 dummies, 1 shorted to their top-plate net" in line for line in lines)
 
 
 def test_array_checks_leave_other_plates_out(tmp_path):
@@ -1106,22 +1176,23 @@ def test_built_shield_hole_beside_switch_fails(tmp_path, cell):
 ARRAY_GROUPS = {
     "carry_detector": {"fg_a/x": 10, "fg_a/y": 10, "fg_b/x": 10, "fg_b/y": 10},
     "summing_array": {"fg_plus/x": 15, "fg_plus/y": 15, "fg_plus/carry_in_a": 1, "fg_plus/carry_in_b": 1,
-                      "fg_plus/carry_out_a_n": 4, "fg_plus/carry_out_b_n": 4, "fg_minus/sum": 6, "fg_minus/vref": 8},
+                      "fg_plus/carry_out_a_n": 4, "fg_plus/carry_out_b_n": 4, "fg_minus/sum": 6, "fg_minus/vref": 7},
 }
-ARRAY_NOTE = re.compile(r"^\S+: array at \(([-\d.]+), ([-\d.]+)\) um: (.+), (\d+) dummies, groups (.+)$")
+ARRAY_NOTE = re.compile(r"^\S+: array at \(([-\d.]+), ([-\d.]+)\) um: (.+), (\d+) dummies"
+                        r"(?:, (\d+) shorted to their top-plate net)?, groups (.+)$")
 
 
 def array_groups(lines):
-    # Read each array's note into its groups and unit counts
+    # Read each array's note into its grid, dummies, shorted units and groups
     arrays = []
     for line in lines:
         match = ARRAY_NOTE.match(line)
         if match:
             groups = {}
-            for entry in match.group(5).split(", "):
+            for entry in match.group(6).split(", "):
                 count, name = entry.split(" ", 1)
                 groups[name] = int(count)
-            arrays.append((match.group(3), int(match.group(4)), groups))
+            arrays.append((match.group(3), int(match.group(4)), int(match.group(5) or 0), groups))
     return arrays
 
 
@@ -1164,19 +1235,23 @@ def test_built_array_checks_pass(cell, kind):
     assert_pass(status, lines)
     arrays = array_groups(lines)
     found = {}
-    for _, _, groups in arrays:
+    for _, _, _, groups in arrays:
         for name, count in groups.items():
             found[name] = found.get(name, 0) + count
     for name, count in ARRAY_GROUPS[cell].items():
         assert found.get(name) == count, f"expected {count} units in group {name}, found {found.get(name)}"
     if cell == "carry_detector":
         # Three by seven active units in a ring of 24 dummies, with CT alone on its threshold net
-        assert [(grid.split(" grid")[0], dummies) for grid, dummies, _ in arrays] == [("9 x 5", 24)] * 2
-        for net, (_, _, groups) in zip(("fg_a", "fg_b"), arrays):
+        assert [(grid.split(" grid")[0], dummies, shorted) for grid, dummies, shorted, _ in arrays] == [
+            ("9 x 5", 24, 0)] * 2
+        for net, (_, _, _, groups) in zip(("fg_a", "fg_b"), arrays):
             singles = [name for name, count in groups.items() if count == 1]
             assert len(singles) == 1 and singles[0].startswith(net + "/unlabelled net")
     else:
+        # Ten by nine cells with the ring, and the free middle cell shorted to fg_minus
         assert len(arrays) == 1, "expected one array of units"
+        assert [(grid.split(" grid")[0], dummies, shorted) for grid, dummies, shorted, _ in arrays] == [
+            ("10 x 9", 36, 1)]
         assert not any("0 capm plates of other sizes" in line for line in lines), "expected the trim plate left out"
 
 

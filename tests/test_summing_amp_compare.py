@@ -299,7 +299,7 @@ echo "source_follow = $&source_follow"
 def transient(built):
     description = built["description"]
     timing = description.timing
-    wiring = description.amplifier.wiring_ff
+    figures = built["sizing"].figures
     level = description.level_step_v
     period = timing.period_ns
     step = timing.reset_ns + timing.input_delay_ns
@@ -325,6 +325,19 @@ def transient(built):
     names = [f"{node}_{code}" for code in reads for node in nodes] + [f"sum_{code}_early" for code in reads]
     echoes = [f'echo "{name} = $&{name}"' for name in names]
 
+    # Wiring that the sizing takes on the gates, which the schematic does not draw
+    # The coupling to the inputs is shared out by weight, as the sizing adds it to sum(Cin).
+    weights = description.summing_stage.weights_units
+    plus = figures["c0_plus_ff"] - figures["c0_plus_tables_ff"]
+    minus = figures["c0_minus_ff"] - figures["c0_minus_tables_ff"]
+    couplings = [f"cwplus fg_plus vss {plus:.6g}f", f"cwminus fg_minus vss {minus:.6g}f"]
+    if figures["cf_wiring_ff"]:
+        couplings.append(f"cwsum fg_minus sum {figures['cf_wiring_ff']:.6g}f")
+    if figures["inputs_wiring_ff"]:
+        total = sum(getattr(weights, name) for name in INPUTS)
+        couplings += [f"cw{name} fg_plus {name} {figures['inputs_wiring_ff'] * getattr(weights, name) / total:.6g}f"
+                      for name in INPUTS]
+
     folder, deck = deck_folder(built, "gamma")
     deck.write_text(header(built, "summing amplifier gamma and closed-loop gain at tt",
                            [built["netlist"], built["network"]]) + supplies(built) + f""".param vmid={{vdd/2}}
@@ -342,9 +355,8 @@ vcob carry_out_b_n 0 0
 xdut {PORTS} {CELL}
 xnetwork {NETWORK_PORTS} {NETWORK}
 
-* wiring estimate of the sizing, which the schematic does not draw
-cwplus fg_plus vss {wiring.fg_plus:g}f
-cwminus fg_minus vss {wiring.fg_minus:g}f
+* gates' wiring of the sizing
+{chr(10).join(couplings)}
 
 .control
 set num_threads=1
@@ -361,7 +373,6 @@ tran 0.05n {2 * period:g}n
               f"sum {values['sum']:.5f} V")
 
     # Take differences of the two codes so that the offset cancels
-    weights = description.summing_stage.weights_units
     weighted = weighted_input(weights, readings["up"]) - weighted_input(weights, readings["down"])
     assert abs(weighted) > 0.5 * level, f"the weighted input moved only {1000 * weighted:.2f} mV"
     return {

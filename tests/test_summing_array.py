@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from karsum import arrays, carry_detector, summing_amp, summing_array
+from karsum import arrays, carry_detector, layout_check, summing_amp, summing_array
 from karsum.arrays import PatternError
 from karsum.description import load_description
 
@@ -38,10 +38,13 @@ SINGLE_REACH = Fraction(3, 2)
 
 SD4_PLUS = [("CX", 15), ("CY", 15), ("CCARRY_IN_A", 1), ("CCARRY_IN_B", 1),
             ("CCARRY_OUT_A_N", 4), ("CCARRY_OUT_B_N", 4)]
-SD4_MINUS = [("CF", 6), ("CE", 8)]
+SD4_MINUS = [("CF", 6), ("CE", 7)]
 
 # The sd4 weights with Cf one unit short, as the fault cf_short_by_one_unit draws them
-SHORT_CF_MINUS = [("CF", 5), ("CE", 8)]
+SHORT_CF_MINUS = [("CF", 5), ("CE", 7)]
+
+# Ce of 8 units, as the digit was sized before its floating-gate wiring was annotated, fills the middle block
+FULL_BLOCK_MINUS = [("CF", 6), ("CE", 8)]
 
 # The sd3 weights with an even Ce, which leaves one spare cell in an odd block
 EVEN_CE_PLUS = [("CX", 11), ("CY", 11), ("CCARRY_IN_A", 1), ("CCARRY_IN_B", 1),
@@ -59,20 +62,33 @@ LABEL_LAYERS = [(67, 5), (68, 5), (69, 5), (70, 5), (71, 5)]
 # Split patterns as drawn, top row first, with spare cells as dots
 SPLIT_LETTERS = {"CX": "X", "CY": "Y", "CCARRY_IN_A": "a", "CCARRY_IN_B": "b", "CCARRY_OUT_A_N": "A",
                  "CCARRY_OUT_B_N": "B", "CF": "F", "CE": "E"}
+FULL_BLOCK_PATTERN = ["YXYEFXY.",
+                      "YXBFEBYX",
+                      "YXAFEYYX",
+                      "XAaEEbAX",
+                      "XYXEFAXY",
+                      "XYBEFBXY",
+                      ".YXFEYXY"]
 SD4_PATTERN = ["YXYEFXY.",
                "YXBFEBYX",
                "YXAFEYYX",
-               "XAaEEbAX",
+               "XAa.EbAX",
                "XYXEFAXY",
                "XYBEFBXY",
                ".YXFEYXY"]
-SHORT_CF_PATTERN = ["YXYE.XY.",
+# Cf and Ce are each padded by one to the full block's fill, which frees Ce at (3, 3) and Cf at (2, 4). One swap
+# of Cf at (1, 4) with Ce at (0, 4) then brings Cf's centroid back to the centre row.
+SHORT_CF_PATTERN = ["YXYEFXY.",
                     "YXBFEBYX",
                     "YXAFEYYX",
-                    "XAaEEbAX",
-                    "XYXFFAXY",
-                    "XYBEFBXY",
-                    ".YXEEYXY"]
+                    "XAa.EbAX",
+                    "XYXE.AXY",
+                    "XYBEEBXY",
+                    ".YXFFYXY"]
+
+# Middle-block weights that leave cells of the sd4 grid free, the free cells as (row, column), and the patterns
+FREE_CASES = {"sd4": (SD4_MINUS, [(3, 3)], SD4_PATTERN),
+              "short_cf": (SHORT_CF_MINUS, [(2, 4), (3, 3)], SHORT_CF_PATTERN)}
 
 # Carry detector pattern as drawn, top row first
 DETECTOR_PATTERN = ["YXYXYXY",
@@ -133,11 +149,19 @@ class Split:
     def cells(self, name):
         return [cell for cell, group in self.pattern.items() if group == name]
 
+    def free_cells(self):
+        return free_cells(self.rows, self.inner_columns, self.pattern)
+
     def offset_um(self, cells):
         # Centroid of cells from the grid centre
         row = Fraction(sum(cell[0] for cell in cells), len(cells)) - self.centre[0]
         column = Fraction(sum(cell[1] for cell in cells), len(cells)) - self.centre[1]
         return float(column) * PITCH_X, float(row) * PITCH_Y
+
+
+def free_cells(rows, inner_columns, pattern):
+    # Spare cells of the middle columns, which the column strip shorts to the inner net
+    return [(row, column) for row in range(rows) for column in inner_columns if (row, column) not in pattern]
 
 
 SPLITS = {}
@@ -160,7 +184,10 @@ SPARE_CASES = DESIGN_CASES + ["even_ce"]
 def test_split_block_of_each_net_is_symmetric(design):
     split = split_of(design)
     for net in split.nets:
+        # Count the free middle cells with the inner net, whose plates they carry
         block = {cell for cell, name in split.pattern.items() if split.net_of[name] == net}
+        if net == split.inner:
+            block |= set(split.free_cells())
         lonely = sorted(cell for cell in block if split.mirror(cell) not in block)
         print(f"{net}: {len(block)} cells, {len(lonely)} without a mirror")
         assert not lonely, f"{design}: cells {lonely} of {net} have no {net} cell mirrored through the centre"
@@ -195,10 +222,15 @@ def test_split_fewer_units_take_the_middle_columns(design):
 def test_split_odd_units_mirrored_by_partner(design):
     split = split_of(design)
     for net, groups in split.nets.items():
-        # Pair odd groups smallest first, the smallest alone on the centre when their count is odd
+        # Pair odd groups smallest first, the smallest alone on the centre when their count is odd, or
+        # mirrored by the free cell when the block leaves one
         odd = sorted((name for name, units in groups if units % 2), key=lambda name: (split.units[name], name))
+        free = split.free_cells() if net == split.inner else []
         partner = {}
-        if len(odd) % 2:
+        if len(free) == 1:
+            partner[odd[0]] = None
+            odd = odd[1:]
+        elif len(odd) % 2:
             partner[odd[0]] = odd[0]
             odd = odd[1:]
         for first, second in zip(odd[::2], odd[1::2]):
@@ -210,6 +242,10 @@ def test_split_odd_units_mirrored_by_partner(design):
             print(f"{name}: {len(crossing)} units mirrored by another group, {len(centre)} on the centre")
             if units % 2 == 0:
                 assert not crossing and not centre, f"{design}: {name} has unpaired units at {crossing + centre}"
+            elif partner[name] is None:
+                assert len(crossing) == 1 and split.mirror(crossing[0]) == free[0], (
+                    f"{design}: {name} has units {crossing} without a mirror of its own, "
+                    f"expected one mirrored by the free cell {free[0]}")
             elif partner[name] == name:
                 assert not crossing and len(centre) == 1, f"{design}: {name} does not hold the centre cell alone"
             else:
@@ -255,12 +291,12 @@ def test_split_carry_in_singles_mirrored_beside_the_centre(design):
 
 
 @pytest.mark.parametrize("design", SPARE_CASES)
-def test_split_spare_cells_are_corners(design):
+def test_split_outer_spare_cells_are_corners(design):
     split = split_of(design)
     corners = {(0, 0), (0, split.columns - 1), (split.rows - 1, 0), (split.rows - 1, split.columns - 1)}
     spares = sorted((row, column) for row in range(split.rows) for column in range(split.columns)
-                    if (row, column) not in split.pattern)
-    print(f"spare cells {spares}")
+                    if (row, column) not in split.pattern and column not in split.inner_columns)
+    print(f"spare cells {spares} of {split.outer}, free cells {split.free_cells()} of {split.inner}")
     inside = [cell for cell in spares if cell not in corners]
     assert not inside, f"{design}: spare cells {inside} of the {split.rows} x {split.columns} grid are not corners"
 
@@ -293,48 +329,115 @@ def drawn(rows, columns, pattern):
 
 
 def test_split_sd4_pattern_is_unchanged():
-    rows, columns, inner_columns, pattern = arrays.split_pattern(SD4_MINUS, SD4_PLUS, RATIO)
+    rows, columns, inner_columns, pattern = arrays.split_pattern(FULL_BLOCK_MINUS, SD4_PLUS, RATIO)
     print(f"{rows} x {columns}, fg_minus in columns {inner_columns}")
     assert (rows, columns, inner_columns) == (7, 8, [3, 4])
-    assert drawn(rows, columns, pattern) == SD4_PATTERN, "the sd4 digit's split pattern has changed"
+    assert not free_cells(rows, inner_columns, pattern), "14 units on fg_minus leave a middle cell free"
+    assert drawn(rows, columns, pattern) == FULL_BLOCK_PATTERN, "the split pattern of Cf 6 and Ce 8 has changed"
 
 
-def test_split_odd_inner_net_leaves_one_free_cell_at_the_top():
-    rows, columns, inner_columns, pattern = arrays.split_pattern(SHORT_CF_MINUS, SD4_PLUS, RATIO)
-    print(f"{rows} x {columns}, fg_minus in columns {inner_columns}")
-    assert (rows, columns, inner_columns) == (7, 8, [3, 4]), "13 units on fg_minus leave the sd4 digit's grid"
-    free = [(row, column) for row in range(rows) for column in inner_columns if (row, column) not in pattern]
+def steps_from_centre(rows, columns, cell):
+    return abs(cell[0] - Fraction(rows - 1, 2)) + abs(cell[1] - Fraction(columns - 1, 2))
+
+
+@pytest.mark.parametrize("case", list(FREE_CASES))
+def test_split_free_cells_in_the_sd4_grid(case):
+    minus, expected, lines = FREE_CASES[case]
+    units = sum(count for _, count in minus)
+    rows, columns, inner_columns, pattern = arrays.split_pattern(minus, SD4_PLUS, RATIO)
+    print(f"{units} units on fg_minus: {rows} x {columns}, fg_minus in columns {inner_columns}")
+    assert (rows, columns, inner_columns) == (7, 8, [3, 4]), f"{units} units on fg_minus leave the sd4 digit's grid"
+    free = free_cells(rows, inner_columns, pattern)
     print(f"free cells {free}")
-    assert len(free) == 1, f"the middle columns have free cells {free}, not exactly one"
-    assert free[0][0] == rows - 1, f"the free cell {free[0]} is not at the top of its column"
-    assert drawn(rows, columns, pattern) == SHORT_CF_PATTERN, "the pattern with Cf one unit short has changed"
+    assert free == expected, f"the middle columns have free cells {free}, expected {expected}"
+
+    # Check one free cell against every middle cell
+    if len(free) == 1:
+        nearest = min(steps_from_centre(rows, columns, (row, column))
+                      for row in range(rows) for column in inner_columns)
+        assert steps_from_centre(rows, columns, free[0]) == nearest, (
+            f"the free cell {free[0]} is not a middle cell nearest the centre")
+    assert drawn(rows, columns, pattern) == lines, f"the split pattern of {minus} has changed"
+
+
+# Weights that leave two cells of the sd4 middle block free, and the free cells as (row, column). When Cf and
+# Ce are both odd, each frees one cell and the two are not mirrored. Equal even groups pad Ce, first by name.
+PAIR_CASES = {"short_cf": (SHORT_CF_MINUS, [(2, 4), (3, 3)]),
+              "cf_7_ce_5": ([("CF", 7), ("CE", 5)], [(2, 4), (3, 3)]),
+              "cf_4_ce_8": ([("CF", 4), ("CE", 8)], [(2, 4), (4, 3)]),
+              "cf_8_ce_4": ([("CF", 8), ("CE", 4)], [(2, 4), (4, 3)]),
+              "cf_6_ce_6": ([("CF", 6), ("CE", 6)], [(3, 3), (3, 4)])}
+
+
+@pytest.mark.parametrize("case", list(PAIR_CASES))
+def test_split_two_free_cells_come_from_the_padded_groups(case):
+    minus, expected = PAIR_CASES[case]
+    split = Split({"fg_plus": SD4_PLUS, "fg_minus": minus})
+    assert (split.rows, split.columns, split.inner_columns) == (7, 8, [3, 4]), (
+        f"{case}: 12 units on fg_minus leave the sd4 digit's grid")
+    free = split.free_cells()
+    print(f"free cells {free}")
+    assert free == expected, f"{case}: the middle columns have free cells {free}, expected {expected}"
+    for name, units in minus:
+        assert len(split.cells(name)) == units, f"{case}: {name} has {len(split.cells(name))} cells, not {units}"
+
+    # Count the groups of each row against the met2 lines
+    lines = len(LINE_OFFSETS)
+    for row in range(split.rows):
+        groups = {name for (cell_row, _), name in split.pattern.items() if cell_row == row}
+        assert len(groups) <= lines, f"{case}: row {row} holds {len(groups)} groups, more than {lines} lines"
+
+
+def test_free_pattern_two_free_cells_leave_the_centre_cell_held():
+    # Three middle columns of a 5 x 9 grid hold the centre cell. Of three odd groups the two least are padded,
+    # and the third takes the centre cell in the fill, so no padded group can free it.
+    rows, columns, middle = 5, 9, (3, 4, 5)
+    groups = [("A", 1), ("B", 5), ("C", 7)]
+    cells = [(row, column) for row in range(rows) for column in middle]
+    pattern = arrays.free_pattern(cells, groups, rows, columns, RATIO)
+    free = free_cells(rows, middle, pattern)
+    print(f"free cells {free}, centre cell holds {pattern.get((2, 4))}")
+    assert len(free) == 2, f"free cells {free}, expected two"
+    assert (2, 4) in pattern, "the centre cell is left free"
+    for name, units in groups:
+        held = sum(1 for value in pattern.values() if value == name)
+        assert held == units, f"{name} holds {held} cells, not {units}"
 
 
 @pytest.mark.parametrize("order", ["given", "reversed"])
-def test_split_odd_inner_net_in_either_order(order):
-    minus = SHORT_CF_MINUS if order == "given" else SHORT_CF_MINUS[::-1]
+@pytest.mark.parametrize("case", list(FREE_CASES))
+def test_split_free_cells_in_either_order(case, order):
+    minus, _, lines = FREE_CASES[case]
+    minus = minus if order == "given" else minus[::-1]
     first = arrays.split_pattern(minus, SD4_PLUS, RATIO)
     second = arrays.split_pattern(SD4_PLUS, minus, RATIO)
     print(f"{[name for name, _ in minus]}: {first[0]} x {first[1]} and {second[0]} x {second[1]}")
     assert first == second, "the order of the nets changes the pattern"
-    assert drawn(*first[:2], first[3]) == SHORT_CF_PATTERN, "the order of the groups changes the pattern"
+    assert drawn(*first[:2], first[3]) == lines, "the order of the groups changes the pattern"
 
 
-def test_split_odd_inner_net_centroids_within_a_quarter_pitch():
-    # With the free cell at the top, 5 and 8 units cannot come closer than a quarter pitch in rows
-    split = Split({"fg_plus": SD4_PLUS, "fg_minus": SHORT_CF_MINUS})
-    for name in ("CF", "CE"):
+# Centroids in pitches from the centre, (row, column), worked out from the drawn patterns
+FREE_CENTROIDS = {"sd4": {"CF": (0, 0), "CE": (0, Fraction(1, 14))},
+                  "short_cf": {"CF": (0, Fraction(-1, 10)), "CE": (Fraction(1, 7), Fraction(1, 14))}}
+
+
+@pytest.mark.parametrize("case", list(FREE_CASES))
+def test_split_free_cells_keep_centroids_within_a_quarter_pitch(case):
+    split = Split({"fg_plus": SD4_PLUS, "fg_minus": FREE_CASES[case][0]})
+    for name, expected in FREE_CENTROIDS[case].items():
         cells = split.cells(name)
         rows = Fraction(sum(cell[0] for cell in cells), len(cells)) - split.centre[0]
         columns = Fraction(sum(cell[1] for cell in cells), len(cells)) - split.centre[1]
         print(f"{name}: centroid ({float(columns):.3f}, {float(rows):.3f}) pitches from the centre")
         assert abs(rows) <= GROUP_REACH and abs(columns) <= GROUP_REACH, (
             f"{name} has its centroid ({columns}, {rows}) pitches off the centre")
+        assert (rows, columns) == expected, f"{name} has its centroid at {(rows, columns)}, expected {expected}"
 
 
-def test_split_odd_inner_net_rows_fit_the_lines():
+@pytest.mark.parametrize("case", list(FREE_CASES))
+def test_split_free_cells_rows_fit_the_lines(case):
     # Each group of a row needs one met2 line under it
-    split = Split({"fg_plus": SD4_PLUS, "fg_minus": SHORT_CF_MINUS})
+    split = Split({"fg_plus": SD4_PLUS, "fg_minus": FREE_CASES[case][0]})
     lines = len(LINE_OFFSETS)
     for row in range(split.rows):
         groups = {name for (cell_row, _), name in split.pattern.items() if cell_row == row}
@@ -342,13 +445,14 @@ def test_split_odd_inner_net_rows_fit_the_lines():
         assert len(groups) <= lines, f"row {row} holds {len(groups)} groups, more than {lines} lines"
 
 
-def test_split_two_free_cells_take_another_grid():
-    # 12 units would leave two cells of the 7 x 2 middle block free, one more than allowed
-    rows, columns, inner_columns, pattern = arrays.split_pattern([("CF", 4), ("CE", 8)], SD4_PLUS, RATIO)
+def test_split_three_free_cells_take_another_grid():
+    # 11 units would leave three cells of the 7 x 2 middle block free, one more than a mirrored pair
+    rows, columns, inner_columns, pattern = arrays.split_pattern([("CF", 4), ("CE", 7)], SD4_PLUS, RATIO)
     print(f"{rows} x {columns}, fg_minus in columns {inner_columns}")
-    free = [(row, column) for row in range(rows) for column in inner_columns if (row, column) not in pattern]
-    assert (rows, columns) != (7, 8), "12 units on fg_minus take the 7 x 8 grid"
-    assert not free, f"the middle columns have free cells {free}"
+    free = free_cells(rows, inner_columns, pattern)
+    print(f"free cells {free}")
+    assert (rows, columns) != (7, 8), "11 units on fg_minus take the 7 x 8 grid"
+    assert len(free) <= 2, f"the middle columns have free cells {free}"
 
 
 # Pattern refusals
@@ -381,7 +485,7 @@ ODD_WITHOUT_CENTRE = {
     "centroid_even_columns": lambda: arrays.centroid_pattern([("A", 1), ("B", 2), ("C", 2)], 3, 2),
     "split_odd_groups_on_the_outer_net": lambda: arrays.split_pattern([("F", 2)], [("A", 3), ("B", 2)], RATIO),
     "split_odd_groups_beside_a_free_cell": lambda: arrays.split_pattern(
-        SHORT_CF_MINUS, [("CX", 15), ("CY", 14)] + SD4_PLUS[2:], RATIO),
+        SD4_MINUS, [("CX", 15), ("CY", 14)] + SD4_PLUS[2:], RATIO),
 }
 
 
@@ -392,21 +496,81 @@ def test_odd_count_of_odd_groups_needs_a_centre_cell(case):
     print(f"refused: {caught.value}")
 
 
-# Grid rows, grid columns, middle columns and groups
-FREE_TOP_REFUSALS = {
-    "even_count": (5, 9, (3, 4, 5), [("CF", 6), ("CE", 8)]),
-    "two_spare_cells": (7, 8, (3, 4), [("CF", 5), ("CE", 7)]),
-    "no_spare_cell": (7, 5, (2,), [("CF", 3), ("CE", 4)]),
+# Grid rows, grid columns, middle columns, groups and the refusal
+FREE_COUNT = "a block with free cells needs one or two cells more than its units"
+FREE_REFUSALS = {
+    "one_free_cell_beside_even_groups": (5, 9, (3, 4, 5), [("CF", 6), ("CE", 8)],
+                                         "one free cell needs an odd count of units"),
+    "two_free_cells_beside_one_odd_group": (5, 9, (3, 4, 5), [("CF", 6), ("CE", 7)],
+                                            "two free cells need an even count of units"),
+    "three_free_cells": (7, 8, (3, 4), [("CF", 4), ("CE", 7)], FREE_COUNT),
+    "no_free_cell": (7, 5, (2,), [("CF", 3), ("CE", 4)], FREE_COUNT),
+    "more_units_than_cells": (7, 8, (3, 4), [("CF", 8), ("CE", 7)], FREE_COUNT),
+    "no_groups": (1, 8, (3, 4), [], FREE_COUNT),
 }
 
 
-@pytest.mark.parametrize("case", sorted(FREE_TOP_REFUSALS))
-def test_free_top_pattern_needs_an_odd_count_one_cell_short(case):
-    rows, columns, middle, groups = FREE_TOP_REFUSALS[case]
+@pytest.mark.parametrize("case", sorted(FREE_REFUSALS))
+def test_free_pattern_refuses_a_block_it_cannot_pad(case):
+    rows, columns, middle, groups, message = FREE_REFUSALS[case]
     cells = [(row, column) for row in range(rows) for column in middle]
     with pytest.raises(PatternError) as caught:
-        arrays.free_top_pattern(cells, groups, rows, columns, RATIO)
+        arrays.free_pattern(cells, groups, rows, columns, RATIO)
     print(f"refused: {caught.value}")
+    assert message in str(caught.value), f"{case}: refused with {str(caught.value)!r}, expected {message!r}"
+
+
+# Middle blocks of the sd4 grid (7 rows, columns 3 and 4) and of a 7 x 9 grid (columns 3 to 5)
+SD4_BLOCK = (7, 8, (3, 4))
+WIDE_BLOCK = (7, 9, (3, 4, 5))
+
+# Block, groups, and the units the mirrored fill adds to each padded group
+PADDED = {
+    "one_free_least_odd_first": (SD4_BLOCK, [("A", 3), ("B", 5), ("C", 5)], {"A": 1}),
+    "one_free_least_odd_last": (SD4_BLOCK, [("A", 5), ("B", 5), ("C", 3)], {"C": 1}),
+    "one_free_even_group_least": (SD4_BLOCK, [("A", 2), ("B", 11)], {"B": 1}),
+    "two_free_least_first": (SD4_BLOCK, [("A", 4), ("B", 8)], {"A": 2}),
+    "two_free_least_last": (SD4_BLOCK, [("A", 8), ("B", 4)], {"B": 2}),
+    "two_free_two_odd_groups": (SD4_BLOCK, [("A", 9), ("B", 3)], {"A": 1, "B": 1}),
+    "two_free_two_odd_beside_an_even_group": (SD4_BLOCK, [("A", 2), ("B", 7), ("C", 3)], {"B": 1, "C": 1}),
+    "two_free_least_odd_first": (WIDE_BLOCK, [("A", 3), ("B", 5), ("C", 11)], {"A": 1, "B": 1}),
+    "two_free_least_odd_last": (WIDE_BLOCK, [("A", 11), ("B", 5), ("C", 3)], {"B": 1, "C": 1}),
+}
+
+
+@pytest.mark.parametrize("case", list(PADDED))
+def test_free_pattern_pads_the_least_groups(monkeypatch, case):
+    (rows, columns, middle), groups, padding = PADDED[case]
+    cells = [(row, column) for row in range(rows) for column in middle]
+
+    # Record what free_pattern hands to the mirrored fill and what the fill returns
+    given, filled = [], []
+    fill = arrays.fill_pattern
+
+    def recording_fill(cells, groups, *arguments):
+        pattern = fill(cells, groups, *arguments)
+        given.append(dict(groups))
+        filled.append(dict(pattern))
+        return pattern
+
+    monkeypatch.setattr(arrays, "fill_pattern", recording_fill)
+    pattern = arrays.free_pattern(cells, groups, rows, columns, RATIO)
+    expected = {name: units + padding.get(name, 0) for name, units in groups}
+    free = free_cells(rows, middle, pattern)
+    print(f"filled {given}, free cells {free}")
+    assert given == [expected], f"the fill was given {given}, expected {padding} added: {expected}"
+    for name, units in groups:
+        held = sum(1 for value in pattern.values() if value == name)
+        assert held == units, f"{name} holds {held} cells, not {units}"
+
+    # Take each padded group's cells nearest the centre of the fill, ties by cell
+    freed = []
+    for name, extra in padding.items():
+        own = sorted((cell for cell, value in filled[0].items() if value == name),
+                     key=lambda cell: (steps_from_centre(rows, columns, cell), cell))
+        freed += own[:extra]
+    print(f"cells of the padded groups nearest the centre {sorted(freed)}")
+    assert free == sorted(freed), f"free cells {free}, expected the padded groups' cells {sorted(freed)}"
 
 
 # Carry detector pattern
@@ -486,12 +650,13 @@ def test_report_area_rows_are_cells_times_pitch():
     text = report_text()
     print(text)
 
-    # 9 x 10 cells with the dummy ring, each (2.8 + 1.86 + 1.2) x (2.8 + 0.4 + 1.2) = 25.784 um2
+    # 9 x 10 cells with the dummy ring, each (2.8 + 1.86 + 1.2) x (2.8 + 0.4 + 1.2) = 25.784 um2, and 90 - 53
+    # spare cells, the free middle cell among them
     assert "Each cell of a grid takes 25.78 um2" in text
-    assert "| summing_array units | 54 units in 7 x 8, 36 dummy or spare cells | 2,321 um2 |" in text
+    assert "| summing_array units | 53 units in 7 x 8, 37 dummy or spare cells | 2,321 um2 |" in text
 
-    # Trim at (3.25 + 3.06) x (3.25 + 1.6) = 30.60 um2, and 5 x 9 cells for each detector array
-    assert "| summing_array trim | 3.25 x 3.25 um | 31 um2 |" in text
+    # Trim at (3.38 + 3.06) x (3.38 + 1.6) = 32.07 um2, and 5 x 9 cells for each detector array
+    assert "| summing_array trim | 3.38 x 3.38 um | 32 um2 |" in text
     assert "| carry_detector array of fg_a | 21 units in 3 x 7, 24 dummy or spare cells | 1,160 um2 |" in text
     assert "| carry_detector array of fg_b | 21 units in 3 x 7, 24 dummy or spare cells | 1,160 um2 |" in text
 
@@ -504,7 +669,7 @@ def test_report_digit_total_is_the_sum_of_rows():
 
     # Work out the Miller capacitor's row from its printed side
     side = float(rows["summing_amp CC"][0].split(" x ")[0])
-    expected = 90 * 25.784 + 30.6035 + 2 * 45 * 25.784 + (side + 3.06) * (side + 1.6)
+    expected = 90 * 25.784 + 32.0712 + 2 * 45 * 25.784 + (side + 3.06) * (side + 1.6)
     assert abs(sum(value for _, value in rows.values()) - total) <= 0.5 * len(rows), (
         f"the digit's {total:,.0f} um2 is not the sum of its rows")
     assert total == round(expected), f"the digit's {total:,.0f} um2 is not the {expected:,.1f} um2 worked out here"
@@ -639,30 +804,43 @@ def test_generator_draws_the_pattern_and_the_trim(inputs, tmp_path):
     assert sizes == expected, f"capm plates {sizes}, expected {expected}"
 
 
-def test_generator_shorts_the_free_cell_to_fg_minus(inputs, tmp_path):
+@pytest.mark.parametrize("case", list(FREE_CASES))
+def test_generator_shorts_the_free_cells_to_fg_minus(inputs, tmp_path, case):
+    minus, expected, _ = FREE_CASES[case]
     circuit_path, devices = inputs
     circuit = json.loads(circuit_path.read_text())
-    for name, units in SHORT_CF_MINUS:
+    for name, units in minus:
         set_capacitor(name, "units", units)(circuit)
     circuit_path.write_text(json.dumps(circuit))
     output = tmp_path / f"{CELL}.gds"
     result = generate(circuit_path, devices, output)
-    print(result.stdout)
-    assert result.returncode == 0 and output.is_file(), f"Cf one unit short does not lay out: {result.stderr}"
-    assert "free cell at row 6, column 4, shorted to fg_minus" in result.stdout
+    assert result.returncode == 0 and output.is_file(), f"{case}: {minus} does not lay out: {result.stderr}"
+    for row, column in expected:
+        assert f"free cell at row {row}, column {column}, shorted to fg_minus" in result.stdout
 
-    # Trace the plates of every unit from the labelled ports
+    # Run the common-centroid check on the drawn array
     check = subprocess.run([sys.executable, "-m", "karsum.layout_check", "common-centroid", str(output)],
                            cwd=ROOT, capture_output=True, text=True)
     print(check.stdout + check.stderr)
     note = next((line for line in check.stdout.splitlines() if " groups " in line), "")
-    assert "36 dummies, groups 1 fg_minus/fg_minus, 5 fg_minus/sum, 8 fg_minus/vref," in note, (
-        f"the traced array reads {note!r}")
+    units = dict(minus)
+    assert (f"36 dummies, {len(expected)} shorted to their top-plate net, groups {units['CF']} fg_minus/sum, "
+            f"{units['CE']} fg_minus/vref," in note), f"{case}: the traced array reads {note!r}"
+    assert check.returncode == 0 and check.stdout.splitlines()[-1].endswith(" PASS"), (
+        f"{case}: the common-centroid check does not pass")
 
-    # Expect the free cell to be the only finding
-    findings = [line for line in check.stdout.splitlines() if line.startswith("finding: ")]
-    assert findings and all("single fg_minus/fg_minus" in line for line in findings), (
-        f"findings other than the free cell: {findings}")
+    # Find the shorted units from the labelled ports and map them back to the pattern
+    extraction = layout_check.Extraction(*layout_check.load_top(output))
+    plates, found = layout_check.capacitor_arrays(extraction, "vss", [])
+    assert len(found) == 1, f"{case}: {len(found)} arrays traced"
+    array = found[0]
+    shorted = [unit for unit in array.units if not plates.is_dummy(unit) and plates.is_shorted(unit)]
+    cells = sorted(((unit.position[1] - array.rows[0]) // array.pitch_y - 1,
+                    (unit.position[0] - array.columns[0]) // array.pitch_x - 1) for unit in shorted)
+    nets = {plates.title(unit.tops[0]) for unit in shorted}
+    print(f"shorted units at {cells} on {nets}")
+    assert cells == expected, f"{case}: shorted units at {cells}, expected the free cells {expected}"
+    assert nets == {"fg_minus"}, f"{case}: shorted units on {nets}, not fg_minus"
 
 
 def set_capacitor(name, key, value):
