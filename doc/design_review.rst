@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first plan of the adder digit was reviewed before any design work, a second reading of the plan and the specification added three more cases, a third review of the summing amplifier's work added R11 to R15, a review at the crossings of the specification's ranges added R16, R19 and R22, and the digit's assembly on its schematic took up R17 and R20. Each finding is kept here with the case that fails, its severity, the fix (or the reason for none) and the test or run that covers it. A finding whose part is not built yet is marked open, and its item stands in signoff/pending.
+The first plan of the adder digit was reviewed before any design work, a second reading of the plan and the specification added three more cases, a third review of the summing amplifier's work added R11 to R15, a review at the crossings of the specification's ranges added R16, R19 and R22, the digit's assembly on its schematic took up R17 and R20, and its layout R18 and R21. Each finding is kept here with the case that fails, its severity, the fix (or the reason for none) and the test or run that covers it. A finding whose part is not built yet is marked open, and its item stands in signoff/pending.
 
 First review
 ------------
@@ -180,10 +180,34 @@ The digit was assembled from its three cells and measured on its schematic befor
      - With no layout, the extracted item of level_error fails in the clean run, and signoff counts a fault only where a passing item turns to failing. Entries with fails = "spec:level_error" are never counted, although Cf at 5 units moves sum by +46 mV at S = +3.
      - high
      - The digit's cell is declared with layout = "", so that signoff judges each row's schematic item and fails the extracted one. Both digit faults name level_error/schematic until the digit is drawn, and move to the extracted item in the change that takes the row off the open list.
-     - The faults check of ``signoff run``: cf_short_by_one_unit caught by level_error/schematic at 37.4 to 50.9 mV and x_swapped_with_carry_in at 897 to 955 mV, both counted. While the digit's layout was only missing, an entry naming level_error/schematic ran none of the schematic's items and was not counted, which is why the cell declares its missing layout. The move to the extracted item is open (digit layout).
+     - The faults check of ``signoff run``: cf_short_by_one_unit caught by level_error/schematic at 37.4 to 50.9 mV and x_swapped_with_carry_in at 897 to 955 mV, both counted. While the digit's layout was only missing, an entry naming level_error/schematic ran none of the schematic's items and was not counted, which is why the cell declares its missing layout. Since the digit is drawn (commit 46c20f7), both entries name the extracted item level_error and are counted there, as section Review of the digit's layout gives.
    * - R20
      - The codes bench may run up to 28 times in one CI with no step owning the budget. At up to 1.1 ms per step of the whole digit and 0.02 ns steps over 14.7 us, one run could take 13 minutes.
      - medium
      - The codes run was timed at tt and ss_cold before the faults were added. Its largest step is 0.1 ns, which agreed with 0.02 ns within 0.25 mV and 0.35 ns on the same codes. One run takes 46 s at both corners, under the 4 minutes past which each fault would have had a project row at tt alone, so the faults judge the specification's row at all nine corners, and the comparison with the sizing runs the whole sequence.
-     - The run times recorded in doc/sd4_digit.rst and in the closing note: in the full sign-off run the spec stage took 355 s and the faults stage 463 s of 13.6 minutes, and the whole CI on a clean clone took 20.5 minutes at commit 8f99ffe. The codes run on the extracted digit, with and without resistance, is not timed yet (digit layout).
+     - The run times recorded in doc/sd4_digit.rst and in the closing note: in the full sign-off run the spec stage took 355 s and the faults stage 463 s of 13.6 minutes, and the whole CI on a clean clone took 20.5 minutes at commit 8f99ffe. The runs on the extracted digit are recorded with R18 and R21 below.
 
+Review of the digit's layout
+----------------------------
+
+The digit was drawn from its three signed-off cells (layout/sd4_digit.py), and the sizing was solved again from the annotation of its extracted floating-gate wiring. R18 and R21 are the findings of the plan that this step had to settle, and R20 is covered again with the extracted digit's run times. The figures come from ``signoff run signoff/sd4_digit.toml`` at commit 46c20f7 and from ``signoff run signoff/sd4_digit.toml --only faults`` at commit b98a364, on the digit extracted with capacitance only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - A digit fault whose build re-runs only the patched cell leaves the digit's GDS stale. cf_short_by_one_unit would rebuild summing_array.gds with 5 Cf units while sd4_digit.gds, placed from the cells' GDS files, still held 6, so the extracted digit kept its gain and the row passed, or LVS voided the run.
+     - medium
+     - Both digit faults build with ``make netlist build/gds/sd4_digit.gds``, which re-runs the sizing, the patched array's placement and then the digit's placement, and waits on no LVS match. The array's generator had to learn to draw the short Cf first: with Ce at 7 units the fault leaves 12 units on fg_minus in a 14-cell block, and the generator now pads the two smallest odd groups, leaves their cells nearest the centre free and shorts them to fg_minus, so that every row keeps within its 5 bottom-plate lines.
+     - The faults check: cf_short_by_one_unit is caught by the extracted item level_error at 43.1 to 66.1 mV and x_swapped_with_carry_in at 900 to 958 mV, over the nine corners, against 24 mV. In the faulted copy the digit's LVS matches (5 Cf units and 2 units shorted to fg_minus, which netgen drops), so the catch is the row's, not a void run.
+   * - R21
+     - The digit's [[cell]] had no parasitics entry, so ``-D parasitics=rc`` would have extracted resistance in the three cells only, while the binding rows are judged on the digit's extraction.
+     - medium
+     - The digit's cell takes parasitics = "$parasitics" like the others (done with the digit's schematic, commit 6e9aeed), and its codes bench has a time-out of 240 minutes, since one codes run with resistance does not end within signoff's default 30 minutes.
+     - RC_COVERED

@@ -164,7 +164,7 @@ The sizing first took the description's estimates of the floating gates' wiring 
 
 Solved with these, Ce is 7 units and a 3.38 x 3.38 um trim (24.92 fF) in place of 8 units and a 3.25 um trim, and gamma falls from 0.962 to 0.911. Ce at 7 units gives fg_minus 13 units in the array, so the array's generator leaves one middle cell free, at the centre of the fg_minus columns, and shorts its plates to fg_minus, since no vss reaches it there. The annotation was repeated on each redraw until the trim stopped moving: its side went 3.25, 3.45, 3.49, 3.48, 3.49 um with the free cell at the top of a column, and 3.37, 3.38, 3.38 um with it at the centre. The figures in the table are those of the committed file.
 
-CI recomputes the annotation from a fresh extraction and compares it with the committed file (``python3 -m karsum annotate --check designs/sd4_digit.annotation.yaml build/extracted/sd4_digit.spice``, in tests/test_annotate.py). It fails when any of the four figures moves by more than one grid step of the trim, 0.146 fF at 3.38 um, so a layout change without a new annotation fails CI. Run ``make annotation`` and ``make views`` after any change to the digit's layout, and commit both.
+CI recomputes the annotation from a fresh extraction and compares it with the committed file (``python3 -m karsum annotate --check designs/sd4_digit.annotation.yaml build/extracted/sd4_digit.spice``, in tests/test_annotate.py). It fails when any of the four figures moves by more than one grid step of the trim, 0.141 fF at 3.38 um, so a layout change without a new annotation fails CI. Run ``make annotation`` and ``make views`` after any change to the digit's layout, and commit both.
 
 Abstract
 ~~~~~~~~
@@ -400,13 +400,13 @@ Planted faults
      - Change
      - Caught by
    * - cf_short_by_one_unit
-     - Cf of 5 units after the sizing, with Ce as solved for 6
-     - level_error/schematic, 37.4 to 50.9 mV at the nine corners
+     - Cf of 5 units after the sizing, with Ce as solved for 6, in the schematic and the layout
+     - level_error, 43.1 to 66.1 mV over the nine corners on the extracted digit
    * - x_swapped_with_carry_in
-     - X's 15 units on the carry_in_a port and the carry-in's unit on the x port
-     - level_error/schematic, 897 to 955 mV
+     - X's 15 units on the carry_in_a port and the carry-in's unit on the x port, in the schematic and the layout
+     - level_error, 900 to 958 mV
 
-Both patches change the summing array's sized description, which feeds both its schematic and its placement script, and each fault's build re-runs ``make netlist``. signoff counts a fault only where a passing item fails, and the extracted item of level_error fails in the clean run while the digit has no layout, so both entries name the schematic item (design review, finding R17). The figures are from ``signoff run signoff/sd4_digit.toml`` at commit 83a88cb. The layout half of the Cf fault is not built. The summing array's generator finds no grid for 13 units on fg_minus other than one row of 53 cells, whose row needs 8 met2 lines where the generator has 5, so it stops with that message.
+Both patches change the summing array's sized description, which feeds both its schematic and its placement script. Each fault's build is ``make netlist build/gds/sd4_digit.gds``, which re-runs the sizing, the patched array's placement and then the digit's placement, so that the digit's GDS holds the planted array (design review, finding R18). Neither build waits on an LVS match, but in both faulted copies the digit still matches its schematic, so the level error is the row's catch and not a void run. With Cf at 5 units fg_minus holds 12 units in the 14 cells of its columns, and the array's generator leaves two cells free and shorts them to fg_minus. The figures are from ``signoff run signoff/sd4_digit.toml --only faults`` at commit b98a364.
 
 Run time
 --------

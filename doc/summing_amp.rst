@@ -46,14 +46,14 @@ The common source of the pair is the net cs. It is named so that the tail's head
 Timing
 ------
 
-The cell makes its own clock phases from reset with a chain of six inverters of 0.84/1.68 um, twice the minimum width. The first two give SW2's gates (phi2_n, then phi2), two more delay the edge, and the last two give SW1's (phi1_n, then phi1). When reset falls, SW2 is therefore off before SW1 starts to open, and both are off at most 0.73 ns after reset starts to fall in the extracted cell (ss_125c_1v71_low in the sign-off run of the Results section), before the inputs move 1 ns after reset falls. The step bench measures both intervals at every corner. After an evaluation the inputs must be back at vref no later than 5 ns after reset rises (timing.input_return_ns), which leaves 35 ns for the switches to settle both gates.
+The cell makes its own clock phases from reset with a chain of six inverters of 0.84/1.68 um, twice the minimum width. The first two give SW2's gates (phi2_n, then phi2), two more delay the edge, and the last two give SW1's (phi1_n, then phi1). When reset falls, SW2 is therefore off before SW1 starts to open, and both are off at most 0.74 ns after reset starts to fall in the extracted cell (ss_125c_1v71_low in ``signoff run signoff/sd4_digit.toml`` at commit 46c20f7), before the inputs move 1 ns after reset falls. The step bench measures both intervals at every corner. After an evaluation the inputs must be back at vref no later than 5 ns after reset rises (timing.input_return_ns), which leaves 35 ns for the switches to settle both gates.
 
 Because SW2 opens first, its channel charge lands on fg_minus while SW1 still holds fg_plus, and the loop takes it back through Cf. SW1's charge then lands on fg_plus and reaches sum with the stage's gain. The two cancel at sum when SW1 is wider than SW2 by (sum(Cin) + C0+) / (Cf + Ce + C0-), about 2.5. If SW1 opened first the ratio would be sum(Cin)/Cf, about 7.
 
 Sizing
 ------
 
-karsum sizes the cell from the description's amplifier section with the project's own gm/ID tables (data/sky130_nfet_01v8_gmid.csv and data/sky130_pfet_01v8_gmid.csv, made by ``make data``). The sizes below are the ones this command gives at commit 4f1d04f::
+karsum sizes the cell from the description's amplifier section with the project's own gm/ID tables (data/sky130_nfet_01v8_gmid.csv and data/sky130_pfet_01v8_gmid.csv, made by ``make data``). The sizes below are the ones this command gives at commit 46c20f7, with the floating gates' wiring taken from the annotation of the extracted digit::
 
     python3 -m karsum size designs/sd4_digit.yaml --out build
 
@@ -79,28 +79,28 @@ The tables hold one 5 um finger of each device at five corners, six lengths and 
      - 10 um (2 fingers), L 1 um
      - of the widths that keep pair and loads within 8 mV at 3 sigma, the one whose VSG at tt is nearest M6's, so that the first stage rests balanced
    * - SW2, SW1
-     - 1.62 um and 4.04 um, n and p
+     - 1.73 um and 4.04 um, n and p
      - settling of the charge on Cf (225 mV) and on fg_plus (270 mV) in a third of the 35 ns at ss_cold, and the injection ratio
    * - Ce
-     - 8 units and a 3.25 um trim capacitor
+     - 7 units and a 3.38 um trim capacitor (24.92 fF)
      - Ce = Cf (40 / (15 gamma) - 1) - C0- with C0- from the tables, never the device's Cgg
    * - Cc
-     - 15.18 x 15.18 um (470 fF)
-     - the settling value gm1 / (2 pi GBW), 13.88 um (394 fF) with GBW from the 25 ns linear settling line to 3 mV, grown in steps of 0.1 um until the loop model's least reset margin over the nine corners reaches 45 + 8 degrees
+     - 15.61 x 15.61 um (497 fF)
+     - the settling value gm1 / (2 pi GBW), 13.51 um (373 fF) with GBW from the 25 ns linear settling line to 3 mV, grown in steps of 0.1 um until the loop model's least reset margin over the nine corners reaches 45 + 8 degrees
    * - Rz
-     - W 0.35 um, L 5.85 um (6.78 kOhm at tt)
+     - W 0.35 um, L 5.64 um (6.57 kOhm at tt)
      - (1 + C_out / Cc) / gm6 with Rz at each corner's passives, temperature and process, which puts the zero on the output pole. The longest that any corner needs is kept (ss_125c_1v71_low).
    * - clock chain
      - six inverters of 0.84/1.68 um, L 0.15 um
      - the switches' phase order, at twice the minimum width because each phase carries about 8 fF of wiring in the layout
 
-C0 is Cgb + Cgd + (1 - alpha) Cgs of the pair device, with alpha = gm/(gm + gmb) at the pair's own source-to-bulk voltage, plus the off switch's terminal capacitance and the description's wiring estimate (amplifier.wiring_ff). The pair alone gives 17.9 fF, well below its Cgg. The annotation that will replace the wiring estimate by the extracted capacitance through the committed trim is not written yet (karsum:tool:annotate in signoff/pending). The description keeps 5 fF on fg_plus and 3 fF on fg_minus until then, while the extracted cell carries 13.6 fF and 12.7 fF there (``signoff extract signoff/sd4_digit.toml summing_amp`` at commit 4f1d04f).
+C0 is Cgb + Cgd + (1 - alpha) Cgs of the pair device, with alpha = gm/(gm + gmb) at the pair's own source-to-bulk voltage, plus the off switch's terminal capacitance and the gate's wiring. The pair alone gives 17.9 fF, well below its Cgg. The gates' wiring comes from the annotation of the extracted digit (designs/sd4_digit.annotation.yaml, named by amplifier.annotation), in place of the description's estimates of 5 fF on fg_plus and 3 fF on fg_minus. C0+ and C0- take each gate's total, 50.03 fF and 51.21 fF, sum(Cin) takes fg_plus's 47.92 fF to the inputs, and Cf takes fg_minus's 8.64 fF to sum (row floating-gate wiring of the sizing report at commit 46c20f7). ``make annotation`` writes the file from a fresh extraction of the digit, and ``python3 -m karsum annotate --check designs/sd4_digit.annotation.yaml build/extracted/sd4_digit.spice`` fails when any of its figures has moved by more than one grid step of the trim. The digit's guide gives the split in section Annotation.
 
 The swing rule of M6 guards the open-loop gain at the top of the swing. At 1.71 V, sum 3 levels above vref leaves M6 0.513 V of source-drain voltage, and its VDSAT in the tables is at most 0.213 V (ss_hot), so 0.30 V remain.
 
-The loop in the report is a small-signal model of the two stages at each of the nine corners of the sign-off configuration (the four crossings among them, see At the crossings). The transistors take the gm/ID table of the corner's process and temperature, with the pair's source solved at the corner's own vdd/2, and the capacitors and Rz take the corner's own passive setting. In reset the model adds the pole-zero pair that SW2 and Cf put into the loop, (1 + s R2 Cf) / (1 + s R2 (Cf + Ce + C0-)). R2 Cf runs from 0.11 ns at ff_cold to 0.48 ns at ss_cold. The switches settle in a third of the reset rather than a half, which keeps this pair further above the reset loop's crossover.
+The loop in the report is a small-signal model of the two stages at each of the nine corners of the sign-off configuration (the four crossings among them, see At the crossings). The transistors take the gm/ID table of the corner's process and temperature, with the pair's source solved at the corner's own vdd/2, and the capacitors and Rz take the corner's own passive setting. In reset the model adds the pole-zero pair that SW2 and Cf put into the loop, (1 + s R2 Cf) / (1 + s R2 (Cf + Ce + C0-)). R2 Cf runs from 0.11 ns at ff_cold to 0.49 ns at ss_cold. The switches settle in a third of the reset rather than a half, which keeps this pair further above the reset loop's crossover.
 
-The model also carries the wiring of the op-amp's internal nodes. The description holds it as estimates (amplifier.wiring_ff), summed from the extracted cell (``signoff extract signoff/sd4_digit.toml summing_amp`` at commit 4f1d04f). The schematic's margins in the report leave all wiring out.
+The model also carries the wiring of the op-amp's internal nodes and of both gates. The description holds the internal nodes' wiring as estimates (amplifier.wiring_ff), summed from the extracted cell (``signoff extract signoff/sd4_digit.toml summing_amp`` at commit 4f1d04f), and the gates' wiring comes from the annotation. The schematic's margins in the report leave all wiring out.
 
 .. list-table::
    :header-rows: 1
@@ -125,10 +125,10 @@ The model also carries the wiring of the op-amp's internal nodes. The descriptio
      - 21.2 fF
      - beside Cc, added to it
    * - fg_plus, fg_minus
-     - 5 fF and 3 fF
-     - the estimates that stand until the annotation
+     - 50.03 fF and 51.21 fF
+     - from the annotation of the extracted digit, 8.64 fF of fg_minus's running to sum
 
-Cc is sized against this model with 8 degrees to spare above the 45-degree row. Three of them are for wire resistance, which CI does not extract, and five for the model's own error. On the extracted cell at 1.71 V the model reads about 3 to 4 degrees high, because the switch table holds SW2's on-resistance at 1.8 V only.
+Cc is sized against this model with 8 degrees to spare above the 45-degree row. Three of them are for wire resistance, which CI does not extract, and five for the model's own error. At commit 4f1d04f, with the description's estimates on the gates, the model read about 3 to 4 degrees high on the extracted cell at 1.71 V, because the switch table holds SW2's on-resistance at 1.8 V only. With the annotation at commit 46c20f7 the model gives 53.8 degrees at ss_125c_1v71_low against the bench's 53.7 degrees (the sizing report and ``signoff run signoff/sd4_digit.toml`` at that commit). The annotation holds the wiring of the routes to the array as well, which the cell's own benches do not carry, so the two no longer see the same load on the gates.
 
 Layout
 ------
@@ -137,7 +137,7 @@ The layout is drawn from the same sized description as the schematic. layout/dev
 
     make build/gds/summing_amp.gds
 
-Three rows of fingers lie between four channels. The sink row holds M7's 30 fingers, with Rz turned on its side at its right end. The n row holds the bias diode, the tail, the input pair, the n halves of both switches and the clock inverters. The p row holds the loads, M6, the p halves of the switches over their n halves, and the clock inverters over theirs. Cc stands right of the rows, and its bottom plate joins the sum trunk directly on met3.
+Three rows of fingers lie between four channels. The sink row holds M7's 30 fingers, with Rz turned on its side at its right end. The n row holds the bias diode, the tail, the input pair, the n halves of both switches and the clock inverters. The p row holds the loads, M6, the p halves of the switches over their n halves, and the clock inverters over theirs. Cc stands right of the rows, and its bottom plate joins the sum trunk directly on met3. reset is lifted onto the outer row of the top channel, where the digit reaches it from above. Its track in the gate channel lies between two trunks, where no via stack can land.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,7 @@ Three rows of fingers lie between four channels. The sink row holds M7's 30 fing
    * - ports
      - every port is labelled on its met2 track in the top cell, fg_minus on its met3 track.
 
-The cell is 121.2 um by 33.33 um, 4,039.6 um2 (signoff's figure summing_amp.area_um2 in ``signoff run signoff/sd4_digit.toml`` at commit 4f1d04f, and the bounding box of build/gds/summing_amp.gds read with klayout.db after ``make all`` at the same commit). The area budget of the digit gives 6,000 um2 to transistors and routing, which must hold both carry detectors' transistors as well (the carry detector is 3,198.6 um2 with its two arrays in the same run). The amplifier alone therefore takes two thirds of that line. The sink row with Rz at its end and Cc beside it set the width, and the empty corner above the bias devices is where a later floorplan can fold Cc and Rz.
+The cell is 121.42 um by 33.93 um, 4,119.8 um2 (signoff's figure summing_amp.area_um2 in ``signoff run signoff/sd4_digit.toml`` at commit 46c20f7, and the digit's floorplan report at commit b98a364). The area budget of the digit gives 6,000 um2 to transistors and routing, which must hold both carry detectors' transistors as well (the carry detector is 3,198.6 um2 with its two arrays in the same run). The amplifier alone therefore takes two thirds of that line. The sink row with Rz at its end and Cc beside it set the width, and the empty corner above the bias devices is where a later floorplan can fold Cc and Rz.
 
 Two layout checks of the project's own read the GDS alone and trace nets from the labelled ports with KLayout's LayoutToNetlist (karsum/layout_check.py, ``make checks``). The guard-ring check passes when a closed p+ tap ring on vss holds every input finger and every dummy finger and no other device. The shield check passes when every routing shape of fg_plus and fg_minus outside the capacitor arrays and outside 0.2 um of a floating device's diffusion and gate lies over a vss shape on a lower layer. tests/test_layout_check.py cuts a gap into the ring, ties it to vref, bridges it to the tail's ring, and cuts holes into the shield under a route and beside a reset switch, on copies of the built layout, and each copy fails.
 
@@ -263,15 +263,49 @@ The extracted figures come from ``signoff run signoff/sd4_digit.toml`` at commit
      - 82.9 degrees (ss_125c_1v71_low)
      - 79.1 degrees (ss_125c_1v71_low)
 
-Every row of the cell passes in the extracted run. That run's verdict stays open on the digit's own items, which wait for the assembled digit. The schematic run meets every row as well, but signoff lists each of the cell's rows there as failed with "summing_amp has no layout yet; met on the schematic", since that run leaves the layout out.
+Every row of the cell passes in the extracted run. That run's verdict stayed open on the digit's own items, which waited for the assembled digit. The schematic run meets every row as well, but signoff lists each of the cell's rows there as failed with "summing_amp has no layout yet; met on the schematic", since that run leaves the layout out.
 
 Extraction costs the reset loop 7.9 to 9.5 degrees of margin and the evaluation loop 3.5 to 4.1 degrees, corner by corner. In the loop model the wiring estimates of the Sizing section take 4.2 to 5.6 degrees off the reset margin, between half and two thirds of what the bench loses. The switches are off 0.3 to 0.4 ns later, because each clock phase carries its wiring. The offset at ff_cold grows from -1.32 mV to -2.08 mV and the 3-sigma offset from -6.94 mV to -9.05 mV. Their cause has not been isolated. The open-loop gains move by less than 0.03 dB.
 
-The step bench also prints the error of both full-scale levels, which no row of the cell limits. In the same two runs it lies between -10.4 mV (ff_cold) and +5.9 mV (ss_m40c_1v80_low) on the extracted cell, and between -5.1 mV and +4.7 mV (both at ss_hot) on the schematic. The description's wiring estimate on the gates is below the extracted wiring, so Ce is sized too large by the difference on fg_minus until the annotation trims it. The digit's level_error row will judge the result.
+The step bench also prints the error of both full-scale levels, which no row of the cell limits. In the same two runs it lies between -10.4 mV (ff_cold) and +5.9 mV (ss_m40c_1v80_low) on the extracted cell, and between -5.1 mV and +4.7 mV (both at ss_hot) on the schematic. At that commit the description's wiring estimate on the gates was below the extracted wiring, so Ce was sized too large by the difference on fg_minus. The annotation now sizes Ce with the extracted wiring, and the digit's level_error row judges the result on the extracted digit (the digit's guide, section Figures).
 
 The open-loop gain with sum at the S = +3 level keeps 6.8 dB above its row at the hot crossing with high passives, its worst corner on both netlists. With M6 at 10 um the same row kept 1 dB at ff_cold on both netlists (``make test`` at commit 0a031e2 and the schematic run at commit 5767d63). The Design review records that case as finding R22 in its section Review at the crossings.
 
 The schematic netlist carries no diffusion areas (the kit's xschem symbols write only W, L, nf and m for LVS), so the schematic leaves out the junction capacitance of every drain and of the switch terminals on the floating gates. The sizing counts them from the switch table, and the extracted netlist carries them.
+
+After the annotation resized Cc, Rz and SW2 and the layout lifted reset (sections Sizing and Layout), every row of the redrawn cell still passes on its extraction in ``signoff run signoff/sd4_digit.toml`` at commit 46c20f7. Its rows nearest their limits read, at their worst corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Row
+     - Limit
+     - Extracted, commit 46c20f7
+   * - sa_settling
+     - 40 ns
+     - 34.1 ns (ss_hot)
+   * - sa_switches_off
+     - 1 ns
+     - 0.74 ns (ss_125c_1v71_low)
+   * - sa_supply
+     - 80 uA
+     - 72.1 uA (ff_hot)
+   * - sa_offset
+     - +/-4 mV
+     - -1.16 mV (ff_hot)
+   * - sa_offset_3sigma
+     - +/-13 mV
+     - -8.27 mV (tt)
+   * - sa_gain_high
+     - at least 60 dB
+     - 66.6 dB (ff_125c_1v71_high)
+   * - sa_pm_reset
+     - at least 45 degrees
+     - 53.7 degrees (ss_125c_1v71_low)
+   * - sa_pm_evaluation
+     - at least 60 degrees
+     - 79.2 degrees (ss_125c_1v71_low)
 
 With wire resistance
 ~~~~~~~~~~~~~~~~~~~~
@@ -450,7 +484,7 @@ The slow crossings with low passives hold the least reset margin of all nine cor
 Loop model against the bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-tests/test_summing_amp_loop_model.py runs the loop bench at all nine corners on the schematic and on the extracted cell. At the corner where each netlist's bench margin is least, it compares the model with the bench and fails beyond 5 degrees. The model without wiring is held against the schematic, and the model with the wiring estimates against the extraction. At commit 4f1d04f (``python3 -m pytest -q tests/test_summing_amp_loop_model.py -s``):
+tests/test_summing_amp_loop_model.py runs the loop bench at all nine corners on the schematic and on the extracted cell. At the corner where each netlist's bench margin is least, it compares the model with the bench and fails beyond 5 degrees. The model without wiring is held against the schematic, and the model with the wiring against the extraction. At commit 4f1d04f (``python3 -m pytest -q tests/test_summing_amp_loop_model.py -s``):
 
 .. list-table::
    :header-rows: 1

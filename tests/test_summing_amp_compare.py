@@ -189,7 +189,6 @@ def deck_folder(built, name):
 
 def test_c0_of_the_cell_matches_an_ac_run(built):
     figures = built["sizing"].figures
-    wiring = built["description"].amplifier.wiring_ff
     folder, deck = deck_folder(built, "c0_cell")
     omega = 2 * math.pi * FREQUENCY
     deck.write_text(header(built, "summing amplifier C0 in evaluation at tt", [built["netlist"]])
@@ -232,12 +231,13 @@ echo "source_follow = $&source_follow"
     assert abs(simulated["sum_offset_mv"]) <= SERVO_LIMIT_MV, "the servo did not hold sum at vref"
     assert abs(simulated["gate_difference_mv"]) <= SERVO_LIMIT_MV, "the pair is not balanced in the C0 run"
 
-    # The schematic has no wiring, so the estimate comes off the sizing's C0
+    # The schematic has no wiring, so the sizing's wiring comes off its C0
     problems = []
-    for sign, name, wiring_ff in (("+", "c0_plus_ff", wiring.fg_plus), ("-", "c0_minus_ff", wiring.fg_minus)):
-        predicted = figures[name] - wiring_ff
+    for sign, name in (("+", "c0_plus_ff"), ("-", "c0_minus_ff")):
+        predicted = figures[name.replace("_ff", "_tables_ff")]
+        wiring_ff = figures[name] - predicted
         print(f"C0{sign}: {simulated[name]:.2f} fF from the .ac, sizing {figures[name]:.2f} fF less "
-              f"{wiring_ff:g} fF of wiring = {predicted:.2f} fF ({100 * (simulated[name] / predicted - 1):+.1f}%)")
+              f"{wiring_ff:.2f} fF of wiring = {predicted:.2f} fF ({100 * (simulated[name] / predicted - 1):+.1f}%)")
         problems.append(deviation_problem(f"C0{sign} without wiring", simulated[name], predicted, C0_TOLERANCE))
     print(f"common source follows the gates by {simulated['source_follow']:.4f} "
           f"(alpha of the tables {figures['alpha']:.4f})")
