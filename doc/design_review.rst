@@ -210,4 +210,4 @@ The digit was drawn from its three signed-off cells (layout/sd4_digit.py), and t
      - The digit's [[cell]] had no parasitics entry, so ``-D parasitics=rc`` would have extracted resistance in the three cells only, while the binding rows are judged on the digit's extraction.
      - medium
      - The digit's cell takes parasitics = "$parasitics" like the others (done with the digit's schematic, commit 6e9aeed), and its codes bench has a time-out of 240 minutes, since one codes run with resistance does not end within signoff's default 30 minutes.
-     - RC_COVERED
+     - The report of every run names the digit's extraction with its parasitics. With ``-D parasitics=rc`` at commit b98a364 (``signoff sim signoff/sd4_digit.toml codes trip reset --corner tt,ss_cold --samples 0 -D parasitics=rc -j 6``, six single-core runs side by side), the digit's extracted netlist holds 9,138 resistors, one reset run took 1.6 minutes, one trip run 26 to 28 minutes, and one codes run more than 40 minutes. The whole configuration with resistance needs about 1,500 core-minutes in its spec stage alone, so it was not run in full, and CI keeps extracting capacitance only (doc/sd4_digit.rst, section Run time).
