@@ -41,9 +41,19 @@ def tables():
 
 
 @pytest.fixture(scope="module")
-def plain(tables):
+def estimates(tmp_path_factory):
+    # Write a copy of the digit's description without its annotation, so that it keeps the estimates
+    data = yaml.safe_load(DESIGN.read_text())
+    data["amplifier"].pop("annotation", None)
+    path = tmp_path_factory.mktemp("estimates") / "sd4_digit.yaml"
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    return path
+
+
+@pytest.fixture(scope="module")
+def plain(tables, estimates):
     print(f"sizing {DESIGN.name} with its estimates")
-    return size(load_description(DESIGN), *tables)
+    return size(load_description(estimates), *tables)
 
 
 def karsum(capsys, *arguments):
@@ -377,10 +387,15 @@ def test_annotation_of_another_cell_refused(tmp_path, capsys):
 
 # The sizing reads the annotation
 
-def test_description_without_annotation_keeps_its_estimates():
-    amplifier = load_description(DESIGN).amplifier
+def test_description_without_annotation_keeps_its_estimates(estimates):
+    amplifier = load_description(estimates).amplifier
     assert amplifier.annotation is None
     assert (amplifier.wiring_ff.fg_plus, amplifier.wiring_ff.fg_minus) == (5, 3)
+
+
+def test_digit_reads_its_committed_annotation():
+    amplifier = load_description(DESIGN).amplifier
+    assert Path(amplifier.annotation.path).resolve() == COMMITTED.resolve()
 
 
 def test_annotation_of_the_estimates_sizes_as_they_do(tmp_path, capsys, tables, plain):
@@ -448,11 +463,18 @@ def test_check_command(tmp_path, capsys, tables):
     assert f"beyond the trim's step of {step:.4f} fF" in last
 
 
-def test_check_of_an_annotation_the_description_does_not_read_fails(tmp_path, capsys):
+def test_check_of_an_annotation_the_description_does_not_read_fails(tmp_path, capsys, estimates):
+    annotation = written(tmp_path, SMALL, capsys)
+    status, _, err = karsum(capsys, "annotate", "--check", annotation, SMALL, "--description", estimates)
+    assert status == 1
+    assert f"{estimates} reads no annotation, not {annotation}" in err
+
+
+def test_check_of_another_annotation_than_the_descriptions_fails(tmp_path, capsys):
     annotation = written(tmp_path, SMALL, capsys)
     status, _, err = karsum(capsys, "annotate", "--check", annotation, SMALL, "--description", DESIGN)
     assert status == 1
-    assert f"{DESIGN} reads no annotation, not {annotation}" in err
+    assert f"{DESIGN} reads {COMMITTED}, not {annotation}" in err
 
 
 def test_check_of_a_missing_annotation_fails(tmp_path, capsys):

@@ -83,6 +83,11 @@ def load_edited(tmp_path, edit, design="sd4_digit"):
     edit(data)
     path = tmp_path / f"{design}_edited.yaml"
     path.write_text(yaml.safe_dump(data, sort_keys=False))
+
+    # Keep the annotation that the design names beside the edited copy
+    annotation = (data.get("amplifier") or {}).get("annotation") if isinstance(data.get("amplifier"), dict) else None
+    if isinstance(annotation, str) and (DESIGNS / annotation).is_file():
+        (tmp_path / annotation).write_text((DESIGNS / annotation).read_text())
     return path
 
 
@@ -165,7 +170,15 @@ def test_design_carries_the_amplifier(design):
             phase_margin_reset_deg=45,
             phase_margin_evaluation_deg=60,
         ),
+        annotation=amplifier.annotation,
     )
+
+    # Only the drawn digit names the annotation of its extracted wiring
+    if design == "sd4_digit":
+        assert Path(amplifier.annotation.path).resolve() == (DESIGNS / "sd4_digit.annotation.yaml").resolve()
+        assert amplifier.annotation.cell == "sd4_digit"
+    else:
+        assert amplifier.annotation is None
 
     # Read whole numbers back as floats
     assert type(amplifier.finger_um) is float

@@ -144,7 +144,11 @@ def test_prediction_at_full_scale_by_hand(sized):
     gain = sd4_digit.gain_of(figures, array.circuit, wiring=False)
     print(f"S = +3: {1000 * sums[index]:.2f} mV at a gain of {gain:.4f}")
     assert sums[index] == pytest.approx(3 * LEVEL * gain / (40 / 15), rel=1e-9)
-    assert abs(sums[index] - 3 * LEVEL) < 0.006
+
+    # Ce is solved with the gates' wiring, so only the prediction that holds it lands near 3 levels
+    wired = sd4_digit.predicted_sums(figures, array.circuit, equations.digit_for_radix(4), VDD)
+    print(f"S = +3 with the wiring: {1000 * wired[index]:.2f} mV")
+    assert abs(wired[index] - 3 * LEVEL) < 0.006
 
 
 def test_prediction_with_cf_one_unit_short_misses_by_about_46_mv(sized):

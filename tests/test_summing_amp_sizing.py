@@ -53,11 +53,12 @@ def transistor(sizing, name):
 
 def test_gain_equation_meets_the_ideal_ratio(sized, description):
     figures = sized.figures
-    gain = equations.closed_loop_gain(figures["gamma"], figures["ce_drawn_ff"], figures["cf_ff"],
-                                      figures["c0_minus_ff"])
+    cf = figures["cf_ff"] + figures["cf_wiring_ff"]
+    gain = equations.closed_loop_gain(figures["gamma"], figures["ce_drawn_ff"], cf, figures["c0_minus_ff"])
     print(f"gain with the drawn Ce {gain:.5f}, ideal {figures['ideal_gain']:.5f}")
     assert gain == pytest.approx(40 / 15, rel=2e-3)
-    assert figures["gamma"] == pytest.approx(696.2 / (696.2 + figures["c0_plus_ff"]), rel=1e-3)
+    inputs = 696.2 + figures["inputs_wiring_ff"]
+    assert figures["gamma"] == pytest.approx(inputs / (inputs + figures["c0_plus_ff"]), rel=1e-3)
 
 
 def test_trim_is_a_drawable_capacitor_of_another_size(sized, description):
@@ -96,10 +97,14 @@ def test_ratios_of_the_mirrors(sized, description):
 def test_switch_ratio_follows_the_opening_order(sized):
     figures = sized.figures
     ratio = figures["sw1_um"] / figures["sw2_um"]
-    expected = (696.2 + figures["c0_pair_ff"]) / (figures["cf_ff"] + figures["ce_ff"] + figures["c0_minus_ff"])
+    # Every gate's wiring counts, but not the switches' own capacitance, which the sizing cannot know yet
+    plus_wiring = figures["c0_plus_ff"] - figures["c0_plus_tables_ff"]
+    minus_wiring = figures["c0_minus_ff"] - figures["c0_minus_tables_ff"]
+    expected = ((696.2 + figures["inputs_wiring_ff"] + figures["c0_pair_ff"] + plus_wiring)
+                / (figures["cf_ff"] + figures["cf_wiring_ff"] + figures["ce_ff"] + figures["c0_pair_ff"]
+                   + minus_wiring))
     print(f"SW1/SW2 = {ratio:.3f}, injection ratio {expected:.3f}")
 
-    # the sizing takes the ratio before the switches' own capacitance is known
     assert ratio == pytest.approx(expected, rel=0.02)
     assert ratio < summing_amp.MIN_WIDTH * 10
 
@@ -623,8 +628,9 @@ def test_wiring_lands_on_its_own_node(rules, stages, description):
     model = summing_amp.LoopModel(rules, stages["end"].sizes)
     wired, bare = model.values("tt"), model.values("tt", extracted=False)
     wiring = description.amplifier.wiring_ff
+    gates = {name: value * 1e15 for name, value in rules.wiring.items()}
     nodes = {"c_d1": wiring.d1, "c_o1": wiring.o1, "c_out": wiring.sum, "cc": wiring.cz_sum, "c_cz": wiring.cz,
-             "c_fgm": wiring.fg_minus}
+             "c_fgm": gates["fg_minus"], "cf": gates["fg_minus_sum"]}
     for field in dataclasses.fields(wired):
         name = field.name
         if name not in nodes:

@@ -303,7 +303,12 @@ def test_image_outlines_a_placed_block(tmp_path):
     layout.write(str(placed), db.SaveLayoutOptions())
     result = draw(placed, tmp_path / "parent.png", "--width", 300)
     assert result.returncode == 0
-    assert f"{CELL} at (10.00, 20.00; 74.00, 65.26) um" in result.stdout
+
+    # The outline is the cell's own box moved by the placement
+    box = layout.cell(CELL).dbbox()
+    expected = f"{CELL} at ({10 + box.left:.2f}, {20 + box.bottom:.2f}; {10 + box.right:.2f}, {20 + box.top:.2f}) um"
+    assert box.left == 0 and box.bottom == 0
+    assert expected in result.stdout
 
 
 def test_image_of_a_missing_gds_fails(tmp_path):
