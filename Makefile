@@ -85,7 +85,7 @@ build/extracted/sd4_digit.spice: build/gds/sd4_digit.gds build/netlist/sd4_digit
 	signoff extract signoff/sd4_digit.toml sd4_digit
 	@test -s $@ || { echo "signoff extract wrote no netlist for sd4_digit"; exit 1; }
 
-# wiring of the floating gates from the extracted digit, which the sizing reads; run by hand and committed
+# wiring of the floating gates from the extracted digit, which the sizing reads; CI never runs it, and its output is committed
 annotation: build/extracted/sd4_digit.spice
 	$(KARSUM) annotate $< --out $(ANNOTATION)
 

@@ -210,4 +210,9 @@ The digit was drawn from its three signed-off cells (layout/sd4_digit.py), and t
      - The digit's [[cell]] had no parasitics entry, so ``-D parasitics=rc`` would have extracted resistance in the three cells only, while the binding rows are judged on the digit's extraction.
      - medium
      - The digit's cell takes parasitics = "$parasitics" like the others (done with the digit's schematic, commit 6e9aeed), and its codes bench has a time-out of 240 minutes, since one codes run with resistance does not end within signoff's default 30 minutes.
-     - The report of every run names the digit's extraction with its parasitics. With ``-D parasitics=rc`` at commit b98a364 (``signoff sim signoff/sd4_digit.toml codes trip reset --corner tt,ss_cold --samples 0 -D parasitics=rc -j 6``, six single-core runs side by side), the digit's extracted netlist holds 9,138 resistors, one reset run took 1.6 minutes, one trip run 26 to 28 minutes, and one codes run more than 40 minutes. The whole configuration with resistance needs about 1,500 core-minutes in its spec stage alone, so it was not run in full, and CI keeps extracting capacitance only (doc/sd4_digit.rst, section Run time).
+     - With ``-D parasitics=rc`` the pex item of report.json shows the digit's extraction with 9,137 resistors (``signoff run signoff/sd4_digit.toml -D parasitics=rc --only pex`` at commit db9559b) (``signoff sim signoff/sd4_digit.toml codes trip reset --corner tt,ss_cold --samples 0 -D parasitics=rc -j 6`` at commit b98a364). One codes run took 54.4 minutes at tt and 58.3 at ss_cold, a trip run 26 to 28 minutes, and every figure stayed within 0.8 mV, 0.2 ns or 0.5 uA of the run with capacitance only. The whole configuration with resistance would need about 2,600 core-minutes, so it was not run in full, and CI keeps extracting capacitance only (doc/sd4_digit.rst, section Wire resistance).
+   * - R20
+     - The codes bench may run up to 28 times in one CI, with no step owning the budget.
+     - medium
+     - Each codes run on the extracted digit was timed before the faults moved to it: 1.5 minutes at tt and at ss_cold with capacitance only. That is under the 4 minutes past which each fault would fail a project row at tt alone, so both faults judge the specification's row at all nine corners, and nothing was dropped.
+     - The whole CI on a clean clone at commit db9559b, eight cores, empty HOME: 31.5 minutes, with pytest 8.4 minutes, the spec stage 512 s and the faults stage 858 s, every corner, sample and code kept.

@@ -411,4 +411,51 @@ Both patches change the summing array's sized description, which feeds both its 
 Run time
 --------
 
-In ``signoff run signoff/sd4_digit.toml`` at commit 83a88cb on eight cores, the spec stage took 355 s and the faults stage 463 s, of 13.6 minutes in all. The spec stage runs the codes bench at nine corners, and the reset and trip benches at nine corners and over 30 samples. Each of the two digit faults runs the codes bench at nine corners again. The whole CI, .ci/run on a clean clone with an empty HOME on eight cores at commit 8f99ffe, took 20.5 minutes. Of these, pytest took 7.2 minutes, the spec stage 352 s and the faults stage 424 s. The codes bench on the extracted digit, with or without wire resistance, is not timed yet, since the digit has no layout.
+One codes run on the extracted digit, with capacitance only, took 1.5 minutes at tt and 1.5 minutes at ss_cold, two single-core runs side by side (``signoff sim signoff/sd4_digit.toml codes --corner tt --samples 0`` and the same at ss_cold, at commit 0f94c0e, the first drawing of the digit). In ``signoff run signoff/sd4_digit.toml`` at commit 46c20f7 on eight cores, the spec stage took 602 s and the faults stage 880 s. The spec stage runs the codes bench at nine corners, and the reset and trip benches at nine corners and over 30 samples, all on the extraction. Each of the two digit faults rebuilds the digit and runs the codes bench at nine corners again. The whole CI, .ci/run on a clean clone of main with an empty HOME on eight cores at commit db9559b, took 31.5 minutes: pytest 8.4 minutes, the spec stage 512 s and the faults stage 858 s of ``make test``'s 31 minutes. It ended with SIGNOFF PASS.
+
+Wire resistance
+~~~~~~~~~~~~~~~
+
+The digit's cell takes parasitics = "$parasitics" like the three cells, so ``-D parasitics=rc`` extracts wire resistance in the digit too: the pex item of report.json then names its wiring with resistance (1159 fF and 9137 resistors of wiring in ``signoff run signoff/sd4_digit.toml -D parasitics=rc --only pex`` at commit db9559b). The digit's benches were run with resistance at tt and ss_cold, six single-core runs side by side (``signoff sim signoff/sd4_digit.toml codes trip reset --corner tt,ss_cold --samples 0 -D parasitics=rc -j 6``, commit b98a364, whose layout is the one signed off). One codes run took 54.4 minutes at tt and 58.3 minutes at ss_cold, which is why the codes bench's time-out is raised to 240 minutes. A trip run took 25.8 and 27.7 minutes, a reset run 1.6 minutes. Every figure moves by less than 0.8 mV, 0.2 ns or 0.5 uA against the run with capacitance only (``signoff run signoff/sd4_digit.toml`` at commit 46c20f7):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Row
+     - tt, C
+     - tt, R and C
+     - ss_cold, C
+     - ss_cold, R and C
+   * - level_error (mV)
+     - 11.51
+     - 12.27
+     - 15.74
+     - 15.85
+   * - settling (ns)
+     - 33.27
+     - 33.33
+     - 36.82
+     - 37.00
+   * - supply_current (uA)
+     - 101.80
+     - 101.34
+     - 90.38
+     - 90.21
+   * - offset (mV)
+     - +0.18
+     - +0.52
+     - +0.71
+     - +0.86
+   * - trip_high (mV)
+     - -4.92
+     - -4.45
+     - -5.39
+     - -5.39
+   * - trip_low (mV)
+     - -2.58
+     - -2.11
+     - -0.70
+     - -0.23
+
+The whole configuration with resistance was not run. At these times its spec stage alone needs about 1,600 core-minutes for the digit's benches (nine codes runs of about 55 minutes, nine trip runs and 30 trip samples of about 27 minutes each, and the reset runs), more than three hours on eight cores before the cells' benches, and the two faults add about 1,000 core-minutes of codes runs. A CI that extracts resistance and ends within 40 minutes would need about 65 cores, or a codes run about eight times as fast, so CI keeps extracting capacitance only.

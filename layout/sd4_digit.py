@@ -16,7 +16,6 @@ CELLS = ("summing_amp", "summing_array", "carry_detector")
 MET1_LABEL = (68, 5)
 MET4_LABEL = (71, 5)
 MET_LABELS = [(67, 5), (68, 5), (69, 5), (70, 5), (71, 5)]
-LABEL_LAYERS = [(layer, datatype) for layer in (67, 68, 69, 70, 71, 72) for datatype in (5, 16)]
 
 # Dimensions in nm
 BOTTOM_CHANNEL = 2400        # under the amplifier and the array, for fg_minus and its shield
@@ -35,7 +34,6 @@ PLATE_SPACE = 1200           # met3 to a capacitor's bottom plate
 CAPM_SPACE = 1340            # met3 to a capacitor's top plate
 LEAD_RISE = 400              # cell edge to the via stack that turns a met3 lead-out onto met1
 SHIELD_RISE = 1200           # cell edge to the floating-gate shield
-FIRST_TRACK = 2200           # low shield's top to the first track
 SIDE_RUN = 800               # detector's right end to the x and y verticals
 SEARCH_STEP = 50
 

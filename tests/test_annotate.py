@@ -28,7 +28,7 @@ UNIT = mim_capacitance_ff(2.8, 2.8)
 INPUTS_FF = 40 * UNIT
 STEP = annotate.trim_step_ff(3.25)
 
-# The small case's wiring in fF, summed by hand from its Cw lines
+# The small case's wiring in fF, added up from its Cw lines in the test
 SMALL_PLUS = {"ground": 12.5, "other_gate": 0.6, "other_nets": {}, "inputs": {"x": 18.0}}
 SMALL_MINUS = {"ground": 4.2, "other_gate": 0.6, "other_nets": {"o1": 1.5}, "feedback": {"sum": 7.0}}
 SMALL_PLUS_TOTAL = 12.5 + 0.6
@@ -111,7 +111,7 @@ def drop(*names):
     return edit
 
 
-# Sums by hand
+# Sums worked out in the test
 
 def test_small_case_by_hand():
     wiring = annotate.read_wiring(SMALL, "sd4_digit")
@@ -421,12 +421,12 @@ def test_sizing_takes_each_part_where_it_acts(tmp_path, capsys, tables, plain):
     assert figures["cf_wiring_ff"] == pytest.approx(7.0, abs=1e-4)
     assert figures["cf_ff"] == plain.figures["cf_ff"]
 
-    # Solve Ce by hand from the same parts
+    # Solve Ce from the same parts
     inputs = INPUTS_FF + 18.0
     gamma = inputs / (inputs + figures["c0_plus_tables_ff"] + SMALL_PLUS_TOTAL)
     cf = figures["cf_ff"] + 7.0
     ce = cf * (figures["ideal_gain"] / gamma - 1) - (figures["c0_minus_tables_ff"] + SMALL_MINUS_TOTAL)
-    print(f"Ce {figures['ce_ff']:.3f} fF sized, {ce:.3f} fF by hand; gamma {figures['gamma']:.5f}, {gamma:.5f}")
+    print(f"Ce {figures['ce_ff']:.3f} fF sized, {ce:.3f} fF worked out; gamma {figures['gamma']:.5f}, {gamma:.5f}")
     assert figures["gamma"] == pytest.approx(gamma, rel=1e-5)
     assert figures["ce_ff"] == pytest.approx(ce, abs=0.01)
     assert figures["closed_loop_gain"] == pytest.approx(40 / 15, rel=2e-3)

@@ -179,7 +179,7 @@ HAND_FIGURES = {"unit_ff": 10.0, "ce_units": 7, "trim_ff": 5.0, "c0_plus_ff": 20
 def test_gain_with_the_gates_wiring_by_hand(sized, wiring, short_units, expected):
     array = sized[3].circuit
     gain = sd4_digit.gain_of(HAND_FIGURES, array, wiring=wiring, short_units=short_units)
-    print(f"wiring {wiring}, Cf short by {short_units}: gain {gain:.6f}, by hand {expected:.6f}")
+    print(f"wiring {wiring}, Cf short by {short_units}: gain {gain:.6f}, worked out {expected:.6f}")
     assert gain == pytest.approx(expected, abs=2e-6)
 
     # Leaving the inputs' and Cf's wiring out gives 400/420 (1 + 90/60) at 1000 * 60/150, 2.375015
