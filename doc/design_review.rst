@@ -64,7 +64,7 @@ First review
      - kT/C table at 297 K, a false carry pulse at ss_cold, the area of about 190 units, and the CI time of fault builds.
      - low
      - 1% tolerance on the kT/C table. The forcing gates release two stages after the threshold step. Fault builds re-run only the stage they touch.
-     - kT/C: tests/test_equations.py. False pulse: rows cd_zero_pulse_a and cd_zero_pulse_b at every corner, ss_cold included, and on the digit's schematic every code with Z = 0 of the codes bench within the level_error row at every corner (commit 83a88cb). Area: the summing array has 90 cells of 25.78 um2 with its ring, and the sizing report gives the digit's capacitor area as 4,935 um2 against the 5,000 um2 line (``karsum size`` at commit 77992ea); the area row of the digit is open. CI time: the closing note of each landing.
+     - kT/C: tests/test_equations.py. False pulse: rows cd_zero_pulse_a and cd_zero_pulse_b at every corner, ss_cold included, for Z = 0 after a reset from Z = +6 only, and on the digit's schematic every code with Z = 0 of the codes bench within the level_error row at every corner (commit 83a88cb). At Z = +1 carry_out_a still rises past 0.18 V during the evaluation at ss_cold and ss_m40c_1v80_low, so the carry lines are valid only at the end of the evaluation (carry detector guide, section Results). Area: the summing array has 90 cells of 25.78 um2 with its ring, and the sizing report gives the digit's capacitor area as 4,935 um2 against the 5,000 um2 line (``karsum size`` at commit 77992ea); the area row of the digit is open. CI time: the closing note of each landing.
 
 Second review
 -------------
@@ -92,7 +92,7 @@ Second review
      - The noise row counts only the switch's kT/C on FG-, not the op-amp noise that reset freezes there (about 0.27 mV more at the output, 0.54 mV in all at 27 C).
      - stretch
      - The noise bench must take the sampled noise from a second .noise run with the reset switches closed at each corner, refer the charge on both gates to the output and add it in squares.
-     - open (summing amplifier)
+     - open (summing amplifier). The noise bench is not built, and the review's own estimate, 0.54 mV rms at 27 C, already misses the stretch row's 0.5 mV.
 
 Third review
 ------------

@@ -40,13 +40,13 @@ Ports
      - Use
    * - x, y
      - in
-     - digit values as levels, at vref during reset
+     - digit values as levels, at vref during reset. Each carries 35 units, 609 fF at tt (15 in the summing array and 10 in each detector), and must be driven from a source of at most 1 kOhm. Every measured figure in this guide comes from benches that drive x and y from ideal sources. Through 10 kOhm the carry is misread at ss, -40 C and 1.71 V with high passives (carry detector guide, section Timing).
    * - carry_in_a, carry_in_b
      - in
      - carry from the lower digit, binary, the zero code (0, 1) during reset
    * - carry_out_a, carry_out_b
      - out
-     - carry to the upper digit, binary, forced to (0, 1) during reset
+     - carry to the upper digit, binary, forced to (0, 1) during reset. Valid only at the end of the evaluation, so read them as sum is read, 1 ns before reset rises. At Z = +1 carry_out_a pulses high during the evaluation, past 0.18 V at ss_cold and ss_m40c_1v80_low in the carry detector's trip bench (carry detector guide, section Results) and past mid-rail in the digit at ss, -40 C and 1.71 V with high passives.
    * - sum
      - out
      - S as a level, for a load of up to 0.4 pF
@@ -264,7 +264,7 @@ signoff judges every binding row on the digit's own extraction (capacitance only
 
 The level error grew from 5.4 mV to 18.3 mV with the drawn wiring. Most of it is gain error at abs(S) = 3, which is largest at the corners with high passives (18.5 mV at ss_hot and 18.0 mV at ff_125c_1v71_high) and smallest at those with low passives (6.8 mV at ss_m40c_1v80_low). The annotation puts about 50 fF of wiring on each gate, which does not move with the kit's capacitor corners while every unit does, so the passive corners now move the gain about three times as much as on the schematic. At tt the gain error is still 12.0 mV although the extracted gamma and capacitor ratio match the sizing within 0.01% and 0.004 (tests/test_layout_gain.py), so a part of it that the capacitor model does not hold remains to be found.
 
-The slowest codes are those at Z = +2 or -1, the detectors' smallest overdrive, when the carry in pulls S to -3. Sum first heads the wrong way and turns when the carry lands. The detector alone decides within 1.94 ns (high) and 2.98 ns (low) at its worst corners, rows cd_decision_high and cd_decision_low of the same run. The trip figures step in 0.47 mV, the width of the last bisection bracket.
+The slowest codes are those at Z = +2 or -1, the detectors' smallest overdrive, when the carry in pulls S to -3. Sum first heads the wrong way and turns when the carry lands. The detector alone decides within 1.94 ns (high) and 2.98 ns (low) at its worst corners after an ideal 0.2 ns input step, rows cd_decision_high and cd_decision_low of the same run. The trip figures step in 0.47 mV, the width of the last bisection bracket.
 
 At the crossings
 ~~~~~~~~~~~~~~~~
@@ -350,7 +350,7 @@ The architecture splits each row's limit into lines. The codes bench prints thre
      - 40.93 ns (ss_hot)
    * - carry decision
      - 5 ns
-     - 1.94 ns high and 2.98 ns low, on the carry detector alone (rows cd_decision_high and cd_decision_low)
+     - 1.94 ns high and 2.98 ns low, on the carry detector alone after an ideal 0.2 ns input step (rows cd_decision_high and cd_decision_low)
      - the same, 1.94 ns (ss_cold) and 2.98 ns (ss_125c_1v71_low)
    * - slewing, clip recovery and linear settling
      - 15 ns and 25 ns

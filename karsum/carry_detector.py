@@ -36,6 +36,8 @@ LINE_EDGE_NS = 0.2            # threshold-line step at ss_cold
 DELAY_LENGTH = 0.15
 # The release stages are long so that the sense node has swung clear of the forcing gates'
 # threshold before they listen; a release right after the step gave a 0.16 V carry pulse at ff_cold.
+# That holds at Z = 0. At Z = +1 the sense node leaves slowly at ss and -40 C, carry_out_a still
+# pulses high during the evaluation, and the carry lines are valid only at its end.
 RELEASE_LENGTH = 1.0
 FINGER_WIDTH = 4.0
 MAX_INVERTER_WIDTH = 50
@@ -179,7 +181,9 @@ def size(description, table=None):
                "two more to the threshold lines, two more from the low line to the forcing gates, so "
                "the step follows the switch and the release follows the step at every corner. The step "
                "lands near the input edge, and the long release stages give the sense node time to "
-               "leave the forcing gates' threshold")
+               "leave the forcing gates' threshold at Z = 0. At Z = +1, half a level below the high "
+               "trip, the sense node leaves it slowly at ss and -40 C and carry_out_a pulses high "
+               "during the evaluation, so the carry lines are valid only at its end")
 
     # supply current of the inverters
     for corner in table.corners:

@@ -13,7 +13,7 @@
 | NOR (high) Wn, Wp | 0.42 um, 1.68 um | as an inverter of 0.42 and 0.84 um into 33 fF, series pfets doubled so that its threshold stays near a ratio-2 inverter's |
 | NAND (low) Wn, Wp | 0.84 um, 0.84 um | as the NOR, with the series nfets doubled |
 | threshold-line drivers Wn, Wp | 0.44 um, 1.21 um | step 31 fF (Ct and wiring) within 0.2 ns |
-| clock chain | 0.42/0.84 um, L 0.15 um to the threshold lines and 1.0 um in the two release stages | each event is taken from the one before it: two stages from reset to the switch gates, two more to the threshold lines, two more from the low line to the forcing gates, so the step follows the switch and the release follows the step at every corner. The step lands near the input edge, and the long release stages give the sense node time to leave the forcing gates' threshold |
+| clock chain | 0.42/0.84 um, L 0.15 um to the threshold lines and 1.0 um in the two release stages | each event is taken from the one before it: two stages from reset to the switch gates, two more to the threshold lines, two more from the low line to the forcing gates, so the step follows the switch and the release follows the step at every corner. The step lands near the input edge, and the long release stages give the sense node time to leave the forcing gates' threshold at Z = 0. At Z = +1, half a level below the high trip, the sense node leaves it slowly at ss and -40 C and carry_out_a pulses high during the evaluation, so the carry lines are valid only at its end |
 | floating-gate inverter current | 21.1 uA at tt, 64.6 uA at ff_hot | both inverters self-biased at their switching voltage |
 
 ## Notes
