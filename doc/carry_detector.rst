@@ -43,7 +43,7 @@ Timing
 
 The inputs move 1 ns after reset falls and must be back at Vref no later than 5 ns after reset rises (timing.input_return_ns). The reset switches need the remaining 35 ns to settle each floating gate after a full-scale code, so an input that returns later leaves a wrong reference on the gate.
 
-x and y each carry 10 units in each detector (Cx and Cy), 20 units (348 fF at tt) on this cell and 35 units (609 fF at tt) in the digit, where the summing array adds 15. Drive each of them from a source of at most 1 kOhm. Every measured figure in this guide comes from benches that drive x and y from ideal sources, which step in 0.2 ns in the trip bench. At slow transistors, -40 C and 1.71 V the self-biased inverters sit in weak inversion and store their reference slowly, so the inputs must be back at Vref early in the reset. In the digit's codes sequence at ss, -40 C and 1.71 V with high passives, a point inside the specification's ranges but not one of the nine corners, inputs driven through 10 kOhm with 1 ns ramps are carried wrongly, and through 3 kOhm sum settles later than the 50 ns of the settling row.
+x and y each carry 10 units in each detector (Cx and Cy), 20 units (348 fF at tt) on this cell and 35 units (609 fF at tt) in the digit, where the summing array adds 15 (the sizing reports of both cells). Drive each of them from a source of at most 1 kOhm. Every measured figure in this guide comes from benches that drive x and y from ideal sources, which step in 0.2 ns in the trip bench. At slow transistors, -40 C and 1.71 V the self-biased inverters sit in weak inversion and store their reference slowly, so the inputs must be back at Vref early in the reset. In the digit's codes sequence at ss, -40 C and 1.71 V with high passives, a point inside the specification's ranges but not one of the nine corners, inputs driven through 10 kOhm with 1 ns ramps are carried wrongly, and through 3 kOhm sum settles later than the 50 ns of the settling row.
 
 The clock chain inside the cell orders the events after reset falls. Two stages make phi and phi_n for the switch gates, two more step the threshold lines, and two long-channel stages release the forcing gates from the low threshold line. The step therefore lands after the switches are off, and the forcing gates release after the step, at every corner. The trip bench measures both intervals.
 

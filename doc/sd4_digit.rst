@@ -40,7 +40,7 @@ Ports
      - Use
    * - x, y
      - in
-     - digit values as levels, at vref during reset. Each carries 35 units, 609 fF at tt (15 in the summing array and 10 in each detector), and must be driven from a source of at most 1 kOhm. Every measured figure in this guide comes from benches that drive x and y from ideal sources. Through 10 kOhm the carry is misread at ss, -40 C and 1.71 V with high passives (carry detector guide, section Timing).
+     - digit values as levels, at vref during reset. Each carries 35 units, 609 fF at tt (15 in the summing array and 10 in each detector, by the sizing reports), and must be driven from a source of at most 1 kOhm. Every measured figure in this guide comes from benches that drive x and y from ideal sources. Through 10 kOhm the carry is misread at ss, -40 C and 1.71 V with high passives (carry detector guide, section Timing).
    * - carry_in_a, carry_in_b
      - in
      - carry from the lower digit, binary, the zero code (0, 1) during reset
