@@ -43,7 +43,7 @@ Timing
 
 The inputs move 1 ns after reset falls and must be back at Vref no later than 5 ns after reset rises (timing.input_return_ns). The reset switches need the remaining 35 ns to settle each floating gate after a full-scale code, so an input that returns later leaves a wrong reference on the gate.
 
-x and y each carry 10 units in each detector (Cx and Cy), 20 units (348 fF at tt) on this cell and 35 units (609 fF at tt) in the digit, where the summing array adds 15 (the sizing reports of both cells). Drive each of them from a source of at most 1 kOhm. Every measured figure in this guide comes from benches that drive x and y from ideal sources, which step in 0.2 ns in the trip bench. At slow transistors, -40 C and 1.71 V the self-biased inverters sit in weak inversion and store their reference slowly, so the inputs must be back at Vref early in the reset. In the digit's codes sequence at ss, -40 C and 1.71 V with high passives, a point inside the specification's ranges but not one of the nine corners, inputs driven through 10 kOhm with 1 ns ramps are carried wrongly, and through 3 kOhm sum settles later than the 50 ns of the settling row.
+x and y each carry 10 units in each detector (Cx and Cy), 20 units (348 fF at tt) on this cell and 35 units (609 fF at tt) in the digit, where the summing array adds 15 (the sizing reports of both cells, ``karsum size`` at commit 0f4fb4b). Drive each of them from a source of at most 1 kOhm. Every measured figure in this guide comes from benches that drive x and y from ideal sources, which step in 0.2 ns in the trip bench. At slow transistors, -40 C and 1.71 V the self-biased inverters sit in weak inversion and store their reference slowly, so the inputs must be back at Vref early in the reset. In the digit's codes sequence on its extraction at commit 0f4fb4b, at ss, -40 C and 1.71 V with high passives, a point inside the specification's ranges but not one of the nine corners, inputs driven through 10 kOhm with 1 ns ramps are carried wrongly, and through 3 kOhm sum settles later than the 50 ns of the settling row.
 
 The clock chain inside the cell orders the events after reset falls. Two stages make phi and phi_n for the switch gates, two more step the threshold lines, and two long-channel stages release the forcing gates from the low threshold line. The step therefore lands after the switches are off, and the forcing gates release after the step, at every corner. The trip bench measures both intervals.
 
@@ -151,7 +151,7 @@ The figures below come from ``signoff run signoff/sd4_digit.toml`` at commit 4f1
      - 2.98 ns
      - ss_125c_1v71_low
 
-cd_zero_pulse_a and cd_zero_pulse_b measure one code, Z = 0 after a reset from Z = +6, which is 1.5 levels from either trip. Nearer the high trip the line is not quiet. At Z = +1, half a level below the high trip, carry_out_a rises past 0.18 V during the evaluation at ss_cold and ss_m40c_1v80_low, and it is back low well before the evaluation ends, so no row of the specification fails. The high detector's inverter starts each evaluation at its own switching voltage, and with half a level of overdrive its output leaves that point slowly at slow transistors and -40 C. The forcing NOR, released two stages after the threshold step, drives carry_out_a up until the inverter's output crosses the NOR's threshold. The carry lines are therefore valid only at the end of the evaluation, and the upper digit must read them as it reads sum, 1 ns before reset rises.
+cd_zero_pulse_a and cd_zero_pulse_b measure one code, Z = 0 after a reset from Z = +6, which is 1.5 levels from either trip. Nearer the high trip the line is not quiet. At Z = +1, half a level below the high trip, carry_out_a rises past 0.18 V during the evaluation at ss_cold and ss_m40c_1v80_low (the trip bench's zero-code transient with zlevel = 1 instead of 0, on the cell extracted with capacitance only at commit 0f4fb4b), and it is back low well before the evaluation ends, so no row of the specification fails. The high detector's inverter starts each evaluation at its own switching voltage, and with half a level of overdrive its output leaves that point slowly at slow transistors and -40 C. The forcing NOR, released two stages after the threshold step, drives carry_out_a up until the inverter's output crosses the NOR's threshold. The carry lines are therefore valid only at the end of the evaluation, and the upper digit must read them as it reads sum, 1 ns before reset rises.
 
 CI extracts capacitance only, because wire resistance makes the bench runs about ten times as long, which is more than CI has on two cores. A run with wire resistance extracted as well (``signoff run signoff/sd4_digit.toml --only pex,spec`` at commit 46b581d with the cell's parasitics set to "rc", which ``-D parasitics=rc`` now does) took 26 minutes on 8 cores and passed every row at the five corners of that time. Against the capacitance-only figures at those five corners, which the run of the table repeats, its worst trip figures moved by less than 0.5 mV (cd_trip_high -7.7 mV, cd_trip_high_3sigma -7.4 mV, cd_trip_low -5.4 mV, cd_trip_low_3sigma -4.7 mV, the settling rows unchanged), its times by less than 0.12 ns (cd_decision_low 3.06 ns), and the zero-code pulse from 24 mV to 21 mV.
 

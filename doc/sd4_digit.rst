@@ -40,13 +40,13 @@ Ports
      - Use
    * - x, y
      - in
-     - digit values as levels, at vref during reset. Each carries 35 units, 609 fF at tt (15 in the summing array and 10 in each detector, by the sizing reports), and must be driven from a source of at most 1 kOhm. Every measured figure in this guide comes from benches that drive x and y from ideal sources. Through 10 kOhm the carry is misread at ss, -40 C and 1.71 V with high passives (carry detector guide, section Timing).
+     - digit values as levels, at vref during reset. Each carries 35 units, 609 fF at tt (15 in the summing array and 10 in each detector, by the sizing reports of ``karsum size`` at commit 0f4fb4b), and must be driven from a source of at most 1 kOhm. Every measured figure in this guide comes from benches that drive x and y from ideal sources. Through 10 kOhm the carry is misread at ss, -40 C and 1.71 V with high passives (carry detector guide, section Timing).
    * - carry_in_a, carry_in_b
      - in
      - carry from the lower digit, binary, the zero code (0, 1) during reset
    * - carry_out_a, carry_out_b
      - out
-     - carry to the upper digit, binary, forced to (0, 1) during reset. Valid only at the end of the evaluation, so read them as sum is read, 1 ns before reset rises. At Z = +1 carry_out_a pulses high during the evaluation, past 0.18 V at ss_cold and ss_m40c_1v80_low in the carry detector's trip bench (carry detector guide, section Results) and past mid-rail in the digit at ss, -40 C and 1.71 V with high passives.
+     - carry to the upper digit, binary, forced to (0, 1) during reset. Valid only at the end of the evaluation, so read them as sum is read, 1 ns before reset rises. At Z = +1 carry_out_a pulses high during the evaluation, past 0.18 V at ss_cold and ss_m40c_1v80_low in the carry detector's trip bench (carry detector guide, section Results) and past mid-rail in the digit's codes sequence at ss, -40 C and 1.71 V with high passives (the digit extracted at commit 0f4fb4b).
    * - sum
      - out
      - S as a level, for a load of up to 0.4 pF
